@@ -1,0 +1,116 @@
+// Successive-approximation search for the 5-bit feedback current trim code.
+// A rising edge of test starts the sequence: 8 idle cycles, then 8 cycles per
+// bit from the MSB down, where the trial bit is cleared when cmp reports the
+// replica ratio too high. The final code is shifted out MSB first on scan_out
+// with an end-of-range flag, and done stays asserted until test falls.
+
+module trim_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       scan_out,
+    output logic       done
+);
+
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] SHIFT  = 3'd3;
+    localparam logic [2:0] FINISH = 3'd4;
+
+    localparam logic [4:0] MIDSCALE = 5'b10000;
+
+    logic       test_q;
+    logic       start;
+    logic [2:0] state;
+    logic [2:0] count;
+    logic [4:0] trial;
+    logic [5:0] frame;
+    logic [4:0] kept;
+    logic       end_of_range;
+
+    // test comes from the tester synchronous to clk, so it is not synchronised
+    // and one register stage is enough for the edge detect.
+    assign start = test && !test_q;
+
+    // Keep or clear the trial bit
+    always_comb begin
+        kept         = cmp ? (code & ~trial) : code;
+        end_of_range = (kept == 5'd0) || (kept == 5'd31);
+    end
+
+    assign scan_out = frame[5];
+
+    // Sequence, counted in clk edges from the first edge that sees test high (E0):
+    //   E0       start detected, settle wait begins
+    //   E8       bit 4 trial set
+    //   E16..E48 bits 4..0 decided, next trial set; E48 loads the frame
+    //   E49..E53 frame shifted, flag on scan_out after E53
+    //   E54      done asserted
+    // That is 55 edges from the rise of test to done, within the 64-cycle budget.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_q <= 1'b0;
+            state  <= IDLE;
+            count  <= 3'd0;
+            trial  <= 5'd0;
+            code   <= MIDSCALE;
+            frame  <= 6'd0;
+            done   <= 1'b0;
+        end else begin
+            test_q <= test;
+
+            if (!test) begin
+                state <= IDLE;
+                count <= 3'd0;
+                trial <= 5'd0;
+                frame <= 6'd0;
+                done  <= 1'b0;
+            end else if (start) begin
+                state <= SETTLE;
+                count <= 3'd0;
+                trial <= 5'd0;
+                frame <= 6'd0;
+                done  <= 1'b0;
+            end else begin
+                case (state)
+                    SETTLE: begin
+                        count <= count + 3'd1;
+                        if (count == 3'd7) begin
+                            state <= SEARCH;
+                            trial <= MIDSCALE;
+                            code  <= MIDSCALE;
+                        end
+                    end
+
+                    SEARCH: begin
+                        count <= count + 3'd1;
+                        if (count == 3'd7) begin
+                            code  <= kept | (trial >> 1);
+                            trial <= trial >> 1;
+                            if (trial[0]) begin
+                                state <= SHIFT;
+                                frame <= {kept, end_of_range};
+                            end
+                        end
+                    end
+
+                    // count wraps to 0 on entry from SEARCH
+                    SHIFT: begin
+                        count <= count + 3'd1;
+                        frame <= frame << 1;
+                        if (count == 3'd5) begin
+                            state <= FINISH;
+                            done  <= 1'b1;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,20 @@
+// Single-vector wrapper of trim_sar for the ngspice d_cosim code model
+`timescale 1ns / 1ps
+
+module trim_sar_cosim (
+    input  logic [3:0] din,
+    output logic [6:0] dout
+);
+
+    // din = {cmp, test, rst_n, clk}, dout = {done, scan_out, code}
+    trim_sar sar (
+        .clk      (din[0]),
+        .rst_n    (din[1]),
+        .test     (din[2]),
+        .cmp      (din[3]),
+        .code     (dout[4:0]),
+        .scan_out (dout[5]),
+        .done     (dout[6])
+    );
+
+endmodule

@@ -1,0 +1,224 @@
+// Self-checking testbench for trim_sar with a behavioural comparator
+`timescale 1ns / 1ps
+
+module trim_sar_tb;
+
+    localparam realtime CLOCK_PERIOD = 100ns;
+    localparam int      CYCLE_BUDGET = 64;
+    localparam int      CYCLE_TIMEOUT = 200;
+    localparam int      HOLD_CYCLES = 16;
+    localparam int      DONE_HOLD_CYCLES = 8;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       test = 1'b0;
+    logic [4:0] target = 5'd0;
+    logic       cmp_forced = 1'b0;
+    logic       cmp_override = 1'b0;
+    logic       cmp;
+    logic [4:0] code;
+    logic       scan_out;
+    logic       done;
+
+    int  failures = 0;
+    int  unknown_outputs = 0;
+    bit  watch_outputs = 1'b0;
+
+    // Ratio too high whenever the code is above the target
+    assign cmp = cmp_override ? cmp_forced : (code > target);
+
+    trim_sar dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .test     (test),
+        .cmp      (cmp),
+        .code     (code),
+        .scan_out (scan_out),
+        .done     (done)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    initial begin
+        #(CLOCK_PERIOD * 20000);
+        $fatal(1, "watchdog expired at %0t", $time);
+    end
+
+    // Unknown output monitor
+    always @(negedge clk) begin
+        if (watch_outputs) begin
+            if ($isunknown(code)) unknown_outputs++;
+            if ($isunknown(scan_out)) unknown_outputs++;
+            if ($isunknown(done)) unknown_outputs++;
+            if ($isunknown({code, scan_out, done}))
+                $display("UNKNOWN at %0t: code %b, scan_out %b, done %b",
+                         $time, code, scan_out, done);
+        end
+    end
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0t: %s", $time, message);
+    endtask
+
+    task automatic expect_idle_outputs(input logic [4:0] expected_code, input string where);
+        if (code !== expected_code)
+            fail($sformatf("%s: code %b, expected %b", where, code, expected_code));
+        if (scan_out !== 1'b0)
+            fail($sformatf("%s: scan_out %b, expected 0", where, scan_out));
+        if (done !== 1'b0)
+            fail($sformatf("%s: done %b, expected 0", where, done));
+    endtask
+
+    task automatic apply_reset();
+        @(negedge clk);
+        test = 1'b0;
+        rst_n = 1'b0;
+        #1;
+        expect_idle_outputs(5'b10000, "in reset");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    // Toggle cmp every cycle to show that it is ignored, report the first mismatch only
+    task automatic expect_hold(input logic [4:0] expected_code, input int cycles, input string where);
+        int failures_before;
+
+        failures_before = failures;
+        cmp_override = 1'b1;
+        for (int cycle = 0; cycle < cycles && failures == failures_before; cycle++) begin
+            @(negedge clk);
+            cmp_forced = ~cmp_forced;
+            expect_idle_outputs(expected_code, where);
+        end
+        cmp_override = 1'b0;
+    endtask
+
+    // Raise test after a negedge, sample at every later negedge until done
+    task automatic run_search(input logic [4:0] goal, output int cycles,
+                              output logic [5:0] frame, output bit finished);
+        target = goal;
+        cycles = 0;
+        frame = 6'd0;
+        finished = 1'b0;
+        @(negedge clk);
+        test = 1'b1;
+        while (!finished && cycles < CYCLE_TIMEOUT) begin
+            @(posedge clk);
+            cycles++;
+            @(negedge clk);
+            if (done === 1'b1)
+                finished = 1'b1;
+            else
+                frame = {frame[4:0], scan_out};
+        end
+    endtask
+
+    task automatic check_search(input logic [4:0] goal);
+        int         cycles;
+        logic [5:0] frame;
+        bit         finished;
+        logic [5:0] expected_frame;
+        bit         held_wrong;
+        logic [4:0] final_code;
+        string      where;
+
+        where = $sformatf("target %0d", goal);
+        held_wrong = 1'b0;
+        expected_frame = {goal, (goal == 5'd0) || (goal == 5'd31)};
+        run_search(goal, cycles, frame, finished);
+
+        if (!finished) begin
+            fail($sformatf("%s: done not asserted within %0d cycles", where, CYCLE_TIMEOUT));
+            return;
+        end
+        final_code = code;
+        if (code !== goal)
+            fail($sformatf("%s: final code %0d, expected %0d", where, code, goal));
+        if (frame !== expected_frame)
+            fail($sformatf("%s: scan frame %b, expected %b", where, frame, expected_frame));
+        if (cycles > CYCLE_BUDGET)
+            fail($sformatf("%s: done after %0d cycles, budget %0d", where, cycles, CYCLE_BUDGET));
+
+        // done and code stay while test is high
+        cmp_override = 1'b1;
+        for (int cycle = 0; cycle < DONE_HOLD_CYCLES && !held_wrong; cycle++) begin
+            @(negedge clk);
+            cmp_forced = ~cmp_forced;
+            held_wrong = (done !== 1'b1) || (code !== final_code);
+            if (held_wrong)
+                fail($sformatf("%s: done %b, code %0d while test high, expected 1 and %0d",
+                               where, done, code, final_code));
+        end
+        cmp_override = 1'b0;
+
+        test = 1'b0;
+        expect_hold(final_code, HOLD_CYCLES, $sformatf("%s after test fell", where));
+    endtask
+
+    initial begin
+        logic [4:0] held_code;
+        int         cycles;
+        logic [5:0] frame;
+        bit         finished;
+
+        $timeformat(-9, 0, " ns", 12);
+
+        // Reset values and hold with test low
+        #(CLOCK_PERIOD / 5);
+        rst_n = 1'b0;
+        #1;
+        watch_outputs = 1'b1;
+        expect_idle_outputs(5'b10000, "first reset");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        expect_hold(5'b10000, 20, "after reset with test low");
+
+        // Full search for every code
+        for (int goal = 0; goal < 32; goal++) begin
+            apply_reset();
+            check_search(goal[4:0]);
+        end
+
+        // Abort in the middle of bit 3, hold, then a fresh search
+        apply_reset();
+        target = 5'd21;
+        @(negedge clk);
+        test = 1'b1;
+        repeat (20) @(negedge clk);
+        test = 1'b0;
+        @(negedge clk);
+        held_code = code;
+        if (held_code !== 5'b11000)
+            fail($sformatf("abort: code %b one cycle after test fell, expected 11000", held_code));
+        expect_hold(held_code, HOLD_CYCLES, "abort with test low");
+        check_search(5'd9);
+
+        // Asynchronous reset during the search
+        apply_reset();
+        target = 5'd6;
+        @(negedge clk);
+        test = 1'b1;
+        repeat (30) @(negedge clk);
+        #(CLOCK_PERIOD / 5);
+        rst_n = 1'b0;
+        #1;
+        expect_idle_outputs(5'b10000, "reset during search");
+        test = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        expect_hold(5'b10000, HOLD_CYCLES, "after reset during search");
+
+        // Fresh search after the reset
+        run_search(5'd27, cycles, frame, finished);
+        if (!finished || code !== 5'd27)
+            fail($sformatf("search after reset during search: code %0d, done %b", code, done));
+        test = 1'b0;
+
+        @(negedge clk);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

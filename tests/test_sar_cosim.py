@@ -1,0 +1,123 @@
+"""trim_sar under ngspice d_cosim through the Icarus Verilog route."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "sar_cosim.sp"
+IMAGE = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
+SOURCES = ["rtl/trim_sar_cosim.sv", "rtl/trim_sar.sv"]
+
+CLOCK_PERIOD = 100e-9
+CYCLE_BUDGET = 64
+BITS = 5
+CYCLES_PER_BIT = 8
+
+CMP_LINE = "vcmp cmp 0 {cmp_level*vdd}"
+# Closed loop around the dac outputs, so cmp is high for codes above 19
+CLOSED_LOOP_LINE = (
+    "bcmp cmp 0 v = vdd * ((16*v(code4) + 8*v(code3) + 4*v(code2)"
+    " + 2*v(code1) + v(code0)) > 19.5*vdd)"
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+REQUIRED = ("t_clock_rise2", "t_clock_rise3", "t_test_rise", "t_done_rise",
+            "clock_period", "final_code", "scan_flag")
+
+
+def parse_figures(text):
+    """Return the `name = number` lines of an ngspice log as a dict of floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in REQUIRED if name not in figures]
+    if missing:
+        raise ValueError(f"ngspice output lacks {', '.join(missing)}")
+    return figures
+
+
+def run_deck(directory, image=IMAGE, cmp_line=CMP_LINE):
+    # The Icarus shim can hang instead of exiting when the image is missing
+    if not Path(image).is_file():
+        raise FileNotFoundError(f"no Verilog image at {image}")
+    text = DECK.read_text()
+    if CMP_LINE not in text:
+        raise ValueError("comparator source line not found in the deck")
+    text = text.replace("$ROOT/build/rtl/trim_sar_cosim.vvp", str(image))
+    text = text.replace(CMP_LINE, cmp_line)
+    deck = Path(directory) / DECK.name
+    deck.write_text(text)
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{result.stderr}")
+    # ngspice exits 0 after a failed measurement or a missing image, so check stderr
+    problems = [line for line in result.stderr.splitlines()
+                if re.search(r"error|unable to open", line, re.IGNORECASE)]
+    if problems:
+        raise RuntimeError("ngspice reported:\n" + "\n".join(problems))
+    return parse_figures(result.stdout)
+
+
+@pytest.fixture(scope="module")
+def image():
+    IMAGE.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "trim_sar_cosim", "-o", str(IMAGE), *SOURCES],
+                   cwd=ROOT, check=True)
+    return IMAGE
+
+
+@pytest.mark.parametrize(
+    "cmp_line, expected_code, expected_flag",
+    [
+        (CMP_LINE, 31, 1),
+        ("vcmp cmp 0 {vdd}", 0, 1),
+        (CLOSED_LOOP_LINE, 19, 0),
+    ],
+    ids=["cmp_low", "cmp_high", "closed_loop"],
+)
+def test_search_result(image, tmp_path, cmp_line, expected_code, expected_flag):
+    figures = run_deck(tmp_path, image, cmp_line)
+
+    assert figures["clock_period"] == pytest.approx(CLOCK_PERIOD, rel=1e-3)
+    assert figures["final_code"] == expected_code
+    assert figures["scan_flag"] == expected_flag
+
+    # Done cannot come before the bit cycles and must come within the budget
+    cycles = (figures["t_done_rise"] - figures["t_test_rise"]) / CLOCK_PERIOD
+    assert BITS * CYCLES_PER_BIT < cycles <= CYCLE_BUDGET
+
+
+def test_missing_image_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_deck(tmp_path, tmp_path / "absent.vvp")
+
+
+def test_parse_figures_known_log():
+    log = (
+        "t_clock_rise2       =  1.505000e-07\n"
+        "t_clock_rise3       =  2.505000e-07\n"
+        "t_test_rise         =  1.000500e-06\n"
+        "t_done_rise         =  6.451760e-06\n"
+        "clock_period = 1E-07\n"
+        "final_code = 19\n"
+        "scan_flag = 0\n"
+        "Note: Simulation executed from .control section\n"
+    )
+    figures = parse_figures(log)
+    assert figures["final_code"] == 19
+    assert figures["t_done_rise"] == pytest.approx(6.45176e-6)
+    assert figures["clock_period"] == pytest.approx(1e-7)
+
+
+@pytest.mark.parametrize("log", ["", "final_code = \nscan_flag = 1\n",
+                                 "final_code = 31\nscan_flag = 1\n"])
+def test_parse_figures_rejects_incomplete_log(log):
+    with pytest.raises(ValueError):
+        parse_figures(log)

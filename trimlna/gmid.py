@@ -1,0 +1,337 @@
+"""gm/ID tables of the sg13_lv devices, built from DC sweeps of the PDK models in ngspice."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+CORNERS = {
+    "tt": ("mos_tt", 27.0),
+    "ss_hot": ("mos_ss", 85.0),
+    "ss_cold": ("mos_ss", -20.0),
+    "ff_cold": ("mos_ff", -20.0),
+}
+
+LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)
+VDS = (0.2, 0.4, 0.6, 0.9)
+VSB = (0.0, 0.3)
+VGS_STOP = 1.32
+VGS_STEP = 0.005
+WIDTH_UM = 10.0
+FINGERS = 2
+
+# PSP operating-point outputs read from every instance
+OP_NAMES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol")
+
+# Local cubic over 11 points (50 mV) for gm' and gm''
+FIT_POINTS = 11
+FIT_ORDER = 3
+
+MAX_PARALLEL = 4
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def table_path(folder, device, corner):
+    return Path(folder) / f"{device}_{corner}.npz"
+
+
+def check_names(devices, corners):
+    for device in devices:
+        if device not in DEVICES:
+            raise ValueError(f"unknown device {device!r}, expected one of {DEVICES}")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise ValueError(f"unknown corner {corner!r}, expected one of {tuple(CORNERS)}")
+
+
+# Run folder setup
+
+def osdi_lines():
+    """Return the kit's osdi lines with the kit path resolved.
+
+    The kit's .spiceinit builds the path from $PDK, which may name another
+    PDK in this shell, so the path is substituted here instead."""
+    kit = pdk_root()
+    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise FileNotFoundError(f"no ngspice init file in the PDK at {source}")
+    lines = []
+    for line in source.read_text().splitlines():
+        if not line.strip().lower().startswith("osdi"):
+            continue
+        line = line.replace("$PDK_ROOT/$PDK", str(kit)).replace("$PDK_ROOT/ihp-sg13g2", str(kit))
+        library = line.split(None, 1)[1].strip().strip("'\"")
+        if not Path(library).is_file():
+            raise FileNotFoundError(f"OSDI library missing: {library}")
+        lines.append(f"osdi '{library}'")
+    if not lines:
+        raise RuntimeError(f"no osdi lines found in {source}")
+    return lines
+
+
+def instance_name(i, j, k):
+    return f"xm{i}_{j}_{k}"
+
+
+def netlist(device, corner):
+    library, temperature = CORNERS[corner]
+    model_file = pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not model_file.is_file():
+        raise FileNotFoundError(f"model library missing: {model_file}")
+
+    # PMOS is swept with the source at ground and negative gate and drain
+    sign = 1 if device == "sg13_lv_nmos" else -1
+    lines = [
+        f"gm/ID sweep {device} {corner}",
+        f".lib {model_file} {library}",
+        f".temp {temperature}",
+        "vg g 0 0",
+    ]
+    for j, vds in enumerate(VDS):
+        lines.append(f"vd{j} d{j} 0 {sign * vds}")
+    for k, vsb in enumerate(VSB):
+        lines.append(f"vb{k} b{k} 0 {-sign * vsb}")
+    vectors = []
+    for i, length in enumerate(LENGTHS_UM):
+        for j in range(len(VDS)):
+            for k in range(len(VSB)):
+                name = instance_name(i, j, k)
+                lines.append(f"{name} d{j} g 0 b{k} {device} w={WIDTH_UM}u l={length}u ng={FINGERS}")
+                vectors += [f"@n.{name}.n{device}[{op}]" for op in OP_NAMES]
+    stop = sign * VGS_STOP
+    step = sign * VGS_STEP
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(vectors),
+        f"dc vg 0 {stop:.6g} {step:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata sweep.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Sweep and post-processing
+
+def run_sweep(device, corner, run_folder):
+    run_folder = Path(run_folder)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / ".spiceinit").write_text("\n".join(osdi_lines() + ["set num_threads=1"]) + "\n")
+    (run_folder / "sweep.cir").write_text(netlist(device, corner))
+    output = run_folder / "sweep.txt"
+    if output.exists():
+        output.unlink()
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", "sweep.cir"], cwd=run_folder, env=environment,
+        capture_output=True, text=True,
+    )
+    log = result.stdout + result.stderr
+    (run_folder / "sweep.log").write_text(log)
+    if result.returncode != 0 or not output.is_file() or re.search(r"^\s*error", log, re.I | re.M):
+        raise RuntimeError(f"ngspice sweep failed for {device} {corner}, see {run_folder / 'sweep.log'}")
+    return read_sweep(output)
+
+
+def read_sweep(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    points = int(round(VGS_STOP / VGS_STEP)) + 1
+    if data.shape != (points, len(header)):
+        raise RuntimeError(f"sweep table {path} has shape {data.shape}, expected ({points}, {len(header)})")
+    return dict(zip(header, data.T))
+
+
+def fit_derivatives(y, step):
+    """First and second derivative of y along its last axis from a sliding
+    polynomial fit, with the window kept inside the data at both ends."""
+    count = y.shape[-1]
+    half = FIT_POINTS // 2
+    first = np.empty_like(y)
+    second = np.empty_like(y)
+    offsets = np.arange(FIT_POINTS)
+    for index in range(count):
+        start = min(max(index - half, 0), count - FIT_POINTS)
+        x = (start + offsets - index) * step
+        vandermonde = np.vander(x, FIT_ORDER + 1, increasing=True)
+        coefficients = y[..., start:start + FIT_POINTS] @ np.linalg.pinv(vandermonde).T
+        first[..., index] = coefficients[..., 1]
+        second[..., index] = 2 * coefficients[..., 2]
+    return first, second
+
+
+def build_table(device, corner, columns):
+    vgs = np.abs(columns["v-sweep"])
+    shape = (len(LENGTHS_UM), len(VDS), len(VSB), vgs.size)
+    fields = {op: np.empty(shape) for op in OP_NAMES}
+    for i in range(len(LENGTHS_UM)):
+        for j in range(len(VDS)):
+            for k in range(len(VSB)):
+                name = instance_name(i, j, k)
+                for op in OP_NAMES:
+                    fields[op][i, j, k] = columns[f"@n.{name}.n{device}[{op}]"]
+
+    gm = fields["gm"] / WIDTH_UM
+    gm1, gm2 = fit_derivatives(gm, VGS_STEP)
+    library, temperature = CORNERS[corner]
+    return {
+        "device": device,
+        "corner": corner,
+        "library": library,
+        "temperature": temperature,
+        "width_um": WIDTH_UM,
+        "fingers": FINGERS,
+        "l": np.array(LENGTHS_UM),
+        "vds": np.array(VDS),
+        "vsb": np.array(VSB),
+        "vgs": vgs,
+        "id": fields["ids"] / WIDTH_UM,
+        "gm": gm,
+        "gds": fields["gds"] / WIDTH_UM,
+        "gmb": fields["gmb"] / WIDTH_UM,
+        "vth": fields["vth"],
+        "vdsat": fields["vdss"],
+        # intrinsic cgg plus both overlaps, matching the AC gate current
+        "cgg": (fields["cgg"] + fields["cgsol"] + fields["cgdol"]) / WIDTH_UM,
+        "gm1": gm1,
+        "gm2": gm2,
+    }
+
+
+def generate_one(device, corner, out):
+    columns = run_sweep(device, corner, Path(out) / "run" / f"{device}_{corner}")
+    table = build_table(device, corner, columns)
+    target = table_path(out, device, corner)
+    partial = target.with_suffix(".part.npz")
+    np.savez_compressed(partial, **table)
+    partial.replace(target)
+    return target
+
+
+def generate(out, devices=DEVICES, corners=tuple(CORNERS)):
+    check_names(devices, corners)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = [(device, corner) for corner in corners for device in devices]
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        futures = [pool.submit(generate_one, device, corner, out) for device, corner in jobs]
+        return [future.result() for future in futures]
+
+
+# Lookup
+
+class Table:
+    def __init__(self, data):
+        self.device = str(data["device"])
+        self.corner = str(data["corner"])
+        self.temperature = float(data["temperature"])
+        self.l = data["l"]
+        self.vds = data["vds"]
+        self.vsb = data["vsb"]
+        self.vgs = data["vgs"]
+        self.fields = {name: data[name] for name in
+                       ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "gm1", "gm2")}
+
+    def _bracket(self, axis, value, name, log=False):
+        low, high = axis[0], axis[-1]
+        tolerance = 1e-9 * max(abs(high), 1.0)
+        if not low - tolerance <= value <= high + tolerance:
+            raise ValueError(f"{name}={value} outside table range {low}..{high}")
+        if axis.size == 1:
+            return [(0, 1.0)]
+        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, axis.size - 2))
+        a, b, x = axis[index], axis[index + 1], value
+        if log:
+            a, b, x = np.log(a), np.log(b), np.log(value)
+        fraction = float(np.clip((x - a) / (b - a), 0.0, 1.0))
+        return [(index, 1.0 - fraction), (index + 1, fraction)]
+
+    def _curve_point(self, i, j, k, gm_id, vgs):
+        values = {name: array[i, j, k] for name, array in self.fields.items()}
+        # current interpolated in log, since it scales roughly as W/L
+        curve = {
+            "log_id": np.log(values["id"]),
+            "gm_id": values["gm"] / values["id"],
+            "gm1_gm": values["gm1"] / values["gm"],
+            "gm2_gm": values["gm2"] / values["gm"],
+            "gds_id": values["gds"] / values["id"],
+            "gmb_gm": values["gmb"] / values["gm"],
+            "vth": values["vth"],
+            "vdsat": values["vdsat"],
+            "cgg_per_um": values["cgg"],
+        }
+        if gm_id is not None:
+            ratio = curve["gm_id"]
+            peak = int(np.argmax(ratio))
+            falling = np.minimum.accumulate(ratio[peak:])
+            if not falling[-1] <= gm_id <= falling[0]:
+                raise ValueError(
+                    f"gm/ID={gm_id} not reached at L={self.l[i]} Vds={self.vds[j]} Vsb={self.vsb[k]} "
+                    f"(range {falling[-1]:.3g}..{falling[0]:.3g} /V)")
+            vgs = float(np.interp(gm_id, falling[::-1], self.vgs[peak:][::-1]))
+        elif not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise ValueError(f"vgs={vgs} outside table range {self.vgs[0]}..{self.vgs[-1]}")
+        point = {name: float(np.interp(vgs, self.vgs, array)) for name, array in curve.items()}
+        point["vgs"] = vgs
+        return point
+
+    def at(self, l, vds, vsb=0.0, gm_id=None, vgs=None):
+        if (gm_id is None) == (vgs is None):
+            raise ValueError("give exactly one of gm_id and vgs")
+        total = {}
+        for i, wi in self._bracket(self.l, l, "l", log=True):
+            for j, wj in self._bracket(self.vds, vds, "vds"):
+                for k, wk in self._bracket(self.vsb, vsb, "vsb"):
+                    weight = wi * wj * wk
+                    if weight == 0:
+                        continue
+                    for name, value in self._curve_point(i, j, k, gm_id, vgs).items():
+                        total[name] = total.get(name, 0.0) + weight * value
+        total["id_per_um"] = float(np.exp(total.pop("log_id")))
+        return total
+
+
+def load(device, corner, folder="build/gmid"):
+    check_names([device], [corner])
+    path = table_path(folder, device, corner)
+    if not path.is_file():
+        raise FileNotFoundError(f"no gm/ID table {path}, build it with python -m trimlna.gmid")
+    with np.load(path) as data:
+        return Table(dict(data))
+
+
+def width_for(device, corner, l, vds, gm_id, current, folder="build/gmid", vsb=0.0):
+    point = load(device, corner, folder).at(l, vds, vsb=vsb, gm_id=gm_id)
+    return current / point["id_per_um"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--devices", nargs="+", default=list(DEVICES))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    arguments = parser.parse_args(argv)
+    try:
+        check_names(arguments.devices, arguments.corners)
+    except ValueError as error:
+        parser.error(str(error))
+    for path in generate(arguments.out, arguments.devices, arguments.corners):
+        print(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

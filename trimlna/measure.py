@@ -1,0 +1,266 @@
+"""RF figures of the LNA from ngspice transient and S-parameter results."""
+
+import operator
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+F1 = 1.425e9
+F2 = 1.575e9
+TONE_PERIOD = 1 / 75e6
+PERIODS = 3
+Z0 = 50.0
+
+IM3_MARGIN_DB = 10.0
+
+# Tolerances sized for ngspice text output with 9 to 12 significant digits
+GRID_TOLERANCE = 1e-3
+SAMPLE_TOLERANCE = 1e-3
+BIN_TOLERANCE = 1e-6
+BAND_TOLERANCE = 1e-6
+
+
+def available_power_dbm(vs_amplitude, rs=Z0):
+    """Available power of a sine source of open-circuit peak amplitude vs_amplitude."""
+    vs_amplitude = _positive("vs_amplitude", vs_amplitude)
+    rs = _positive("rs", rs)
+    return float(10 * np.log10(vs_amplitude**2 / (8 * rs) / 1e-3))
+
+
+def source_amplitude(pin_dbm, rs=Z0):
+    """Open-circuit peak amplitude that makes pin_dbm available from rs."""
+    pin_dbm = _finite("pin_dbm", pin_dbm)
+    rs = _positive("rs", rs)
+    return float(np.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10)))
+
+
+def tone_amplitudes(t, v, freqs, period=TONE_PERIOD, periods=PERIODS):
+    """Peak amplitude of v at each of freqs, from the last whole periods of the record."""
+    spectrum, window = _window_spectrum(t, v, period, periods)
+    bins = [_bin(f, window, spectrum.size) for f in _finite_array("freqs", freqs)]
+    return spectrum[bins]
+
+
+def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
+    """Two-tone IIP3 in dBm, referred to the available power per tone pin_dbm."""
+    pin_dbm = _finite("pin_dbm", pin_dbm)
+    f1 = _positive("f1", f1)
+    f2 = _positive("f2", f2)
+    if not f1 < f2 < 2 * f1:
+        raise ValueError(f"tones must satisfy f1 < f2 < 2 f1, got {f1:g} and {f2:g} Hz")
+
+    spectrum, window = _window_spectrum(t, v, period, periods)
+    freqs = (f1, f2, 2 * f1 - f2, 2 * f2 - f1)
+    bins = [_bin(f, window, spectrum.size) for f in freqs]
+
+    # Spectral floor
+    others = np.ones(spectrum.size, dtype=bool)
+    others[0] = False
+    others[bins] = False
+    floor = np.median(spectrum[others])
+    threshold = floor * 10 ** (IM3_MARGIN_DB / 20)
+    for name, f, k in zip(("fundamental", "fundamental", "IM3", "IM3"), freqs, bins):
+        if not spectrum[k] >= threshold:
+            raise ValueError(
+                f"{name} at {f / 1e9:g} GHz is {_db(spectrum[k]) - _db(floor):.1f} dB "
+                f"above the spectral floor, less than {IM3_MARGIN_DB:g} dB"
+            )
+
+    levels = _db(spectrum[bins])
+    fundamental = np.mean(levels[:2])
+    im3 = np.max(levels[2:])
+    return float(pin_dbm + (fundamental - im3) / 2)
+
+
+def s11_max_db(network, fmin=0.4e9, fmax=3e9):
+    """Greatest |S11| in dB over fmin to fmax inclusive."""
+    s = _band_s(network, fmin, fmax, nports=1)
+    magnitude = np.max(np.abs(s[:, 0, 0]))
+    if magnitude == 0:
+        raise ValueError("S11 is exactly zero over the band, so its level in dB is undefined")
+    return float(_db(magnitude))
+
+
+def k_min(network, fmin=10e6, fmax=20e9):
+    """Least Rollett stability factor K over fmin to fmax inclusive."""
+    s = _band_s(network, fmin, fmax, nports=2)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise ValueError("S12 S21 is zero inside the band, so K is undefined")
+    delta = s11 * s22 - s12 * s21
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return float(np.min(k))
+
+
+def read_wrdata(path, vector=None):
+    """Time and one vector from a file written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: file is empty")
+
+    header = lines[0]
+    if header[0] != "time" or len(header) < 2 or len(set(header)) != len(header):
+        raise ValueError(
+            f"{path}: header must be 'time' and distinct vector names "
+            f"(wr_singlescale and wr_vecnames set), got {' '.join(header)!r}"
+        )
+    if vector is None:
+        if len(header) != 2:
+            raise ValueError(f"{path}: several vectors {header[1:]}, name the one to use")
+        vector = header[1]
+    if vector not in header[1:]:
+        raise ValueError(f"{path}: no vector {vector!r} among {header[1:]}")
+
+    rows = lines[1:]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}:{number}: {len(row)} columns, expected {len(header)}")
+    try:
+        data = np.array(rows, dtype=float).reshape(len(rows), len(header))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return data[:, 0], data[:, header.index(vector)]
+
+
+def read_touchstone(path):
+    """Two-port network from a Touchstone file with its option line, referred to 50 ohm."""
+    path = Path(path)
+    text = path.read_text()
+
+    # Check the layout first, because scikit-rf silently reshapes short rows
+    options = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("!", 1)[0].strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            options.append(line.lower().split())
+            continue
+        if line.startswith("["):
+            raise ValueError(f"{path}:{number}: Touchstone 2 keywords are not supported")
+        row = line.split()
+        if len(row) != 9:
+            raise ValueError(f"{path}:{number}: {len(row)} values, expected 9 for a two-port")
+    if len(options) != 1 or "s" not in options[0]:
+        raise ValueError(f"{path}: expected one option line for S-parameters, got {options}")
+
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise ValueError(f"{path}: not a readable Touchstone file ({error})") from None
+    if network.nports != 2:
+        raise ValueError(f"{path}: {network.nports} ports, expected 2")
+    if not np.allclose(network.z0, Z0):
+        raise ValueError(f"{path}: reference impedance is not {Z0:g} ohm")
+    return network
+
+
+def _window_spectrum(t, v, period, periods):
+    t = _finite_array("t", t)
+    v = _finite_array("v", v)
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length ({t.size} and {v.size})")
+    if t.size < 2:
+        raise ValueError("need at least two samples")
+    period = _positive("period", period)
+    try:
+        periods = operator.index(periods)
+    except TypeError:
+        raise ValueError(f"periods must be a whole number, got {periods!r}") from None
+    if periods < 1:
+        raise ValueError(f"periods must be at least 1, got {periods}")
+
+    # Uniform grid
+    step = (t[-1] - t[0]) / (t.size - 1)
+    if not step > 0 or np.max(np.abs(np.diff(t) - step)) > GRID_TOLERANCE * step:
+        raise ValueError("time grid is not uniform; linearize the vector before wrdata")
+
+    window = periods * period
+    exact = window / step
+    samples = int(round(exact))
+    if abs(exact - samples) > SAMPLE_TOLERANCE:
+        raise ValueError(
+            f"{periods} periods of {period:g} s are {exact:.4f} steps of {step:g} s, "
+            "not a whole number"
+        )
+    if samples > t.size:
+        raise ValueError(
+            f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods ({window:g} s)"
+        )
+
+    spectrum = 2 * np.abs(np.fft.rfft(v[-samples:])) / samples
+    return spectrum, window
+
+
+def _bin(f, window, nbins):
+    exact = f * window
+    k = int(round(exact))
+    if abs(exact - k) > BIN_TOLERANCE:
+        raise ValueError(f"{f:g} Hz is not on the {1 / window:g} Hz grid of the window")
+    if not 0 < k < nbins - 1:
+        raise ValueError(f"{f:g} Hz lies outside the resolved band of the window")
+    return k
+
+
+def _band_s(network, fmin, fmax, nports):
+    if not isinstance(network, skrf.Network):
+        raise ValueError(f"expected an skrf.Network, got {type(network).__name__}")
+    if network.nports < nports:
+        raise ValueError(f"need {nports} ports, the network has {network.nports}")
+    fmin = _positive("fmin", fmin)
+    fmax = _positive("fmax", fmax)
+    if fmin > fmax:
+        raise ValueError(f"fmin {fmin:g} Hz is above fmax {fmax:g} Hz")
+
+    f = _finite_array("frequency", network.f)
+    if f.min() > fmin * (1 + BAND_TOLERANCE) or f.max() < fmax * (1 - BAND_TOLERANCE):
+        raise ValueError(
+            f"network covers {f.min():g} to {f.max():g} Hz, "
+            f"not the band {fmin:g} to {fmax:g} Hz"
+        )
+
+    inside = (f >= fmin * (1 - BAND_TOLERANCE)) & (f <= fmax * (1 + BAND_TOLERANCE))
+    if not inside.any():
+        raise ValueError(f"no frequency point between {fmin:g} and {fmax:g} Hz")
+    s = np.asarray(network.s)[inside]
+    if not np.all(np.isfinite(s)):
+        raise ValueError("S-parameters are not finite inside the band")
+    return s
+
+
+def _db(amplitude):
+    return 20 * np.log10(amplitude)
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if not value > 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _finite_array(name, values):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be numeric") from None
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {values.shape}")
+    if values.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return values
