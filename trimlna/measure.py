@@ -14,6 +14,10 @@ Z0 = 50.0
 
 IM3_MARGIN_DB = 10.0
 
+SUPPLY_LEVEL = 0.9
+SETTLE_TOLERANCE = 0.02
+FINAL_SPAN = 0.05
+
 # Tolerances sized for ngspice text output with 9 to 12 significant digits
 GRID_TOLERANCE = 1e-3
 SAMPLE_TOLERANCE = 1e-3
@@ -158,6 +162,82 @@ def read_touchstone(path):
     return network
 
 
+def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=FINAL_SPAN):
+    """Seconds from the supply first reaching 90 % of vdd until |current| stays settled."""
+    t = _finite_array("t", t)
+    supply = _finite_array("supply", supply)
+    current = _finite_array("current", current)
+    if not t.size == supply.size == current.size:
+        raise ValueError(
+            f"t, supply and current differ in length ({t.size}, {supply.size} and {current.size})"
+        )
+    if t.size < 2:
+        raise ValueError("need at least two samples")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time does not increase strictly")
+    vdd = _positive("vdd", vdd)
+    tolerance = _positive("tolerance", tolerance)
+    final_span = _positive("final_span", final_span)
+    if not tolerance < 1:
+        raise ValueError(f"tolerance must be below 1, got {tolerance}")
+    if not final_span < 1:
+        raise ValueError(f"final_span must be below 1, got {final_span}")
+
+    # Supply crossing
+    level = SUPPLY_LEVEL * vdd
+    above = np.flatnonzero(supply >= level)
+    if above.size == 0:
+        raise ValueError(
+            f"supply peaks at {supply.max():g} V, never reaching {level:g} V "
+            f"({SUPPLY_LEVEL:.0%} of {vdd:g} V)"
+        )
+    k = above[0]
+    start = t[0] if k == 0 else _crossing(t, supply, k - 1, level)
+
+    # Final value
+    magnitude = np.abs(current)
+    tail = np.flatnonzero(t >= t[-1] - final_span * (t[-1] - t[0]))
+    if tail.size < 2:
+        raise ValueError(f"fewer than two samples in the last {final_span:.0%} of the record")
+    tail_t, tail_i = t[tail], magnitude[tail]
+    final = np.sum((tail_i[1:] + tail_i[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])
+    if final == 0:
+        raise ValueError("final current is zero, so settling is undefined")
+    drift = np.ptp(tail_i) / final
+    if drift > tolerance / 4:
+        raise ValueError(
+            f"current still moves by {drift:.2%} over the last {final_span:.0%} of the record, "
+            f"more than {tolerance / 4:.2%}, so the record is too short to know its final value"
+        )
+
+    # Last excursion outside the band
+    upper = final * (1 + tolerance)
+    lower = final * (1 - tolerance)
+    outside = np.flatnonzero((magnitude > upper) | (magnitude < lower))
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    edge = upper if magnitude[k] > upper else lower
+    settled = _crossing(t, magnitude, k, edge)
+    return float(max(settled - start, 0.0))
+
+
+def read_supply(path, source="vdd"):
+    """Time, voltage and branch current of a voltage source from a wrdata file."""
+    path = Path(path)
+    t, voltage = read_wrdata(path, f"v({source})")
+
+    # ngspice names the branch current after the form it was saved in
+    header = next(line.split() for line in path.read_text().splitlines() if line.strip())
+    names = [name for name in (f"i({source})", f"{source}#branch") if name in header]
+    if len(names) != 1:
+        raise ValueError(
+            f"{path}: expected one of i({source}) or {source}#branch among {header[1:]}"
+        )
+    _, current = read_wrdata(path, names[0])
+    return t, voltage, current
+
+
 def _window_spectrum(t, v, period, periods):
     t = _finite_array("t", t)
     v = _finite_array("v", v)
@@ -264,3 +344,8 @@ def _finite_array(name, values):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} contains NaN or infinite values")
     return values
+
+
+def _crossing(t, values, k, level):
+    fraction = (level - values[k]) / (values[k + 1] - values[k])
+    return t[k] + fraction * (t[k + 1] - t[k])
