@@ -12,8 +12,8 @@ UNIT_SWITCH = "w=0.5u l=0.13u ng=1"
 def unit_lines(group, index, gate):
     node = f"s_{group}_{index}"
     return [
-        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}",
-        f"xm_switch_{group}_{index} vb4 {gate} {node} vdd sg13_lv_pmos {UNIT_SWITCH}",
+        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}    ; W/L 1/112 of the bias mirror, one LSB",
+        f"xm_switch_{group}_{index} vb4 {gate} {node} vdd sg13_lv_pmos {UNIT_SWITCH}    ; minimum switch, one a unit for the common centroid",
     ]
 
 
@@ -54,11 +54,11 @@ def netlist():
             lines += unit_lines(f"b{bit}", index, f"bit{bit}_on_b")
     lines += [
         "",
-        "* M4 reference diode, 1/20 of M4",
-        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=3u l=0.5u ng=1",
+        "* M4 reference diode",
+        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=3u l=0.5u ng=1    ; M4/20, same L as M4",
         "",
         "* M4 off when disabled",
-        "xm_pf_off vb4 en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1",
+        "xm_pf_off vb4 en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; pulls vb4 and so M4 off when disabled",
         ".ends dac_id4",
     ]
     return "\n".join(lines) + "\n"

@@ -226,6 +226,8 @@ def read_supply(path, source="vdd"):
     """Time, voltage and branch current of a voltage source from a wrdata file."""
     path = Path(path)
     t, voltage = read_wrdata(path, f"v({source})")
+    if t.size == 0:
+        raise ValueError(f"{path}: header but no data")
 
     # ngspice names the branch current after the form it was saved in
     header = next(line.split() for line in path.read_text().splitlines() if line.strip())

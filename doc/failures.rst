@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures name the run that
+showed them. All are schematic-view results at tt unless stated otherwise.
+
+Bias nodes not at RF ground
+---------------------------
+
+The first whole-circuit two-tone run showed the circuit with I_D4 disabled as more
+linear than with it enabled, and the gain 1.5 dB below the core alone with ideal
+bias sources. The gate of the cascode (vbc) and the far end of Rb (vb1) were fed
+only by their bias branches, so at RF they sat behind about 1 kohm and the input
+match and cascode both moved. A 2 pF MIM bypass on each (inside the core) fixed it.
+
+Single-stage comparator cannot reach a logic low
+------------------------------------------------
+
+With the replica voltages at vdd - 0.15 V the OTA's tail node sits at 0.8 to
+0.85 V, and the OTA output cannot fall below it. At vdd = 1.32 V that is above the
+flip-flop's threshold, so a five-transistor OTA alone never gave a low decision. A
+PMOS mirror gain stage and a NOR with the inverted TEST now follow the OTA. The
+NOR's pull-down holds the output at vss with TEST low.
+
+Whole-period window for the two-tone figures
+--------------------------------------------
+
+Early sizing runs read IIP3 from a 2667-sample window at 5 ps, which is not a whole
+number of 13.33 ns periods. Leakage of the fundamentals into the IM3 bins made the
+improvement look like 3 to 4 dB. The measurement code now refuses any window that
+is not a whole number of periods (three periods, 8000 samples), and the same
+circuit reads 9.5 dBm with I_D4 on and -2.2 dBm off.
+
+Two drivers on the test pin
+---------------------------
+
+The first trim run never started the search: the static test source of the
+small-signal fixture and the trim bench's own test drive were both on the pin
+through 1 kohm each, so test sat at vdd/2. The static source moved to the include
+that only the small-signal benches use.
+
+Step control of the chain bench
+-------------------------------
+
+The chain bench needs nanosecond steps for the 7 us search and picosecond steps for
+the tones. Holding the step with a breakpoint every 2.5 ps made ngspice take about
+0.5 ps steps and the run passed 9 CPU-minutes. Breakpoints every 20 ps give steps
+near 4 ps once the tones start, and the search keeps its 2 ns step.
+
+Noise figure above 4.5 dB at typical
+------------------------------------
+
+The noise bench gives 4.68 dB at 1 GHz (code 17). The IIP3 peak sits near
+I_D4/I_D3 = 0.64, far above the plan's 0.23, so M4 carries about 1.2 mA and gm4 is
+about 8.6 mS against the planned 3 mS. The sizing script puts M4's noise share at
+0.43 against the planned 0.15. Not fixed yet: the next step is a narrower M4 at
+higher gm/ID with a lower current, traded against the cancellation, and a larger
+Rsink. The row stays on the pending list.
+
+M4 width against the gm/ID tables
+---------------------------------
+
+The sizing test compares the widths in the core with those derived from the gm/ID
+tables. M4 comes out 13 % wider than in the netlist because the tables use 5 um
+fingers and the core uses 10 um fingers, which carry 13.7 % more current per um at
+L = 0.5 um. The test stays in as an expected failure until the tables gain a finger
+width axis.
