@@ -12,9 +12,9 @@ rrf tone2 rf_block 50
 cblock rf_block rf_in 1n
 
 * The search needs steps of nanoseconds and the tones steps of picoseconds. Every
-* corner of this idle PWL is a breakpoint, so it holds the step at 5 ps once the
-* tones are on and leaves the search to the coarse step.
-vstep step_pace 0 pwl(0 0 2.5p 1 5p 0) r=0 td={t_tones}
+* corner of this idle PWL is a breakpoint, and ngspice takes about five steps between
+* two of them, so the step stays near 4 ps once the tones are on and the search keeps the coarse step.
+vstep step_pace 0 pwl(0 0 20p 1 40p 0) r=0 td={t_tones}
 rstep step_pace 0 1meg
 
 .save v(rf_out) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -12,13 +12,13 @@ cblock rf_block rf_in 1n
 .include $ROOT/benches/include/sar.inc
 
 .save v(done) v(test) v(code0) v(code1) v(code2) v(code3) v(code4) xdut:vdd_sf#branch xdut:vss_pf#branch
-.tran 1n 9u 0 2n
+.tran 1n 8u 0 2n
 
-* core ratio at the reset code and after the search
+* core ratio at the reset code, and after the search while test still forces I_D4 on
 .meas tran sf_untrimmed avg xdut:vdd_sf#branch from=0.7u to=0.95u
 .meas tran pf_untrimmed avg xdut:vss_pf#branch from=0.7u to=0.95u
-.meas tran sf_trimmed avg xdut:vdd_sf#branch from=8.5u to=9u
-.meas tran pf_trimmed avg xdut:vss_pf#branch from=8.5u to=9u
+.meas tran sf_trimmed avg xdut:vdd_sf#branch from=7.2u to=7.9u
+.meas tran pf_trimmed avg xdut:vss_pf#branch from=7.2u to=7.9u
 .meas tran untrimmed_error_pct param='100*abs(abs(pf_untrimmed/sf_untrimmed)/r0-1)'
 .meas tran ratio_error_pct param='100*abs(abs(pf_trimmed/sf_trimmed)/r0-1)'
 

@@ -15,14 +15,14 @@ xr_load_bottom tap out vss rppd w=40u l=1.65u               ; RL2 12.5 ohm, RL 5
 * source follower
 xc_follower out g3 cap_cmim w=36u l=36u                     ; Cg3 2 pF, corner with Rg3 below 1 MHz
 xr_follower_gate g3 vdd vss rhigh w=0.5u l=30u              ; Rg3 97 kohm ties the gate to vdd
-xm_follower vdd_sf g3 fb vss sg13_lv_nmos w=10u l=0.13u ng=2 ; gm3 near 6 mS at 1.1 mA
+xm_follower vdd_sf g3 fb vss sg13_lv_nmos w=10u l=0.13u ng=2 ; about 2 mA with M4 on, sets fb near 0.25 V
 xr_sink fb vss vss rppd w=4u l=5.1u                          ; Rsink 350 ohm, quieter than a saturated sink
 xc_feedback fb in cap_cmim w=77u l=77u                       ; Cfb 9 pF, gm3/(w Cfb) under 0.3 at 0.4 GHz
 
 * positive feedback
 xc_pf tap g4 cap_cmim w=36u l=36u                            ; Cg4 2 pF from the load tap
 xr_pf_gate g4 vb4 vss rhigh w=0.5u l=30u                     ; Rg4 97 kohm from the DAC reference
-xm_pf fb g4 vss_pf vss sg13_lv_nmos w=60u l=0.5u ng=6         ; gm/ID 12 at 0.25 mA, L 0.5 um for matching
+xm_pf fb g4 vss_pf vss sg13_lv_nmos w=60u l=0.5u ng=6         ; 1.2 mA at the IIP3 peak (I_D4/I_D3 0.64), L 0.5 um for matching
 
 * wire loads
 c_wire_in in vss 20f

@@ -50,12 +50,49 @@ near 4 ps once the tones start, and the search keeps its 2 ns step.
 Noise figure above 4.5 dB at typical
 ------------------------------------
 
-The noise bench gives 4.68 dB at 1 GHz (code 17). The IIP3 peak sits near
-I_D4/I_D3 = 0.64, far above the plan's 0.23, so M4 carries about 1.2 mA and gm4 is
-about 8.6 mS against the planned 3 mS. The sizing script puts M4's noise share at
-0.43 against the planned 0.15. Not fixed yet: the next step is a narrower M4 at
-higher gm/ID with a lower current, traded against the cancellation, and a larger
-Rsink. The row stays on the pending list.
+The noise bench gives 4.68 dB at 1 GHz (code 17, whole circuit). The IIP3 peak sits
+near I_D4/I_D3 = 0.64, far above the plan's 0.23, so M4 carries about 1.2 mA and gm4
+is about 8.6 mS against the planned 3 mS. The sizing script puts M4's noise share at
+0.43 against the planned 0.15. Three attempts on the core alone (ideal bias sources
+at the whole circuit's bias voltages, tt, NF from .noise and IIP3 from three whole
+periods, -30 dBm a tone) show the trade against the IIP3 improvement. With M4 off
+the same core reads NF 3.62 dB and IIP3 -2.48 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - I_D4
+     - NF
+     - IIP3
+     - Improvement
+   * - M4 60/0.5 um, Rsink 350 ohm (as built)
+     - 1.25 mA
+     - 4.66 dB
+     - 5.98 dBm
+     - 8.5 dB
+   * - M4 30/0.5 um, Rsink 350 ohm
+     - 0.93 mA
+     - 4.37 dB
+     - -0.55 dBm
+     - 1.9 dB
+   * - M4 60/0.5 um, Rsink 540 ohm
+     - 1.27 mA
+     - 4.47 dB
+     - 1.45 dBm
+     - 3.9 dB
+
+None meets NF of 4.5 dB and an improvement of 6 dB together, so the circuit keeps the
+first line. The row stays on the pending list. The next step is to lower M1's and
+Rb's shares (the plan's 0.42 and 0.10) so that M4's share fits.
+
+Start-up close to its limit at ss_cold
+--------------------------------------
+
+The start-up bench settled in 19.6 us at ss_cold after the fast ramp, against 20 us.
+The input's DC level must charge the external 1 nF block through Rb, and vb1 was fed
+by 80 uA only, so the input crawled up for about 7 us. The vb1 branch now carries
+320 uA (a 1/25 replica of M1), which costs 0.3 mW.
 
 M4 width against the gm/ID tables
 ---------------------------------

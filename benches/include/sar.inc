@@ -13,7 +13,7 @@ rtest_drive test_drive test 1k
 * Both bridge thresholds sit at vdd/2, because Verilog would count a pass through X as a second clock edge.
 * d_cosim maps the first node of a vector onto its most significant bit.
 .model sar_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model sar_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+.model sar_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 .model sar_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"] delay=1n)
 asar_in [cmp test rst_n clk] [cmp_d test_d rst_n_d clk_d] sar_in_bridge
 asar [cmp_d test_d rst_n_d clk_d] [done_d scan_d code4_d code3_d code2_d code1_d code0_d] sar_logic
