@@ -10,26 +10,9 @@ cblock rf_block rf_in 1n
 
 .control
 
-* search by the SAR rule on operating points, test high
-alterparam testing=1
-let found = 0
-let step = 16
-while step >= 1
-  let trial = found + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(xdut.decision) < v(vdd)/2
-    let found = trial
-  end
-  let step = floor(step/2)
-end
-echo "code = $&found"
+.include $ROOT/benches/include/search.inc
 
 * measure with test low
-alterparam testing=0
-alterparam code = $&found
-reset
 ac lin 105 0.4g 3g
 let gain_db = db(v(rf_out)/v(rf_in))
 meas ac gain_min_db min gain_db

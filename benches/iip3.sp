@@ -14,26 +14,9 @@ cblock rf_block rf_in 1n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* search by the SAR rule on operating points, test high
-alterparam testing=1
-let found = 0
-let step = 16
-while step >= 1
-  let trial = found + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(xdut.decision) < v(vdd)/2
-    let found = trial
-  end
-  let step = floor(step/2)
-end
-echo "code = $&found"
+.include $ROOT/benches/include/search.inc
 
 * two tones with test low, I_D4 on, then off
-alterparam testing=0
-alterparam code = $&found
-reset
 tran 5p 53.333n 0 5p
 linearize v(rf_out)
 wrdata iip3_on.txt v(rf_out)

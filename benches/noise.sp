@@ -8,26 +8,9 @@ cblock rf_block rf_in 1n
 
 
 .control
-* search by the SAR rule on operating points, test high
-alterparam testing=1
-let found = 0
-let step = 16
-while step >= 1
-  let trial = found + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(xdut.decision) < v(vdd)/2
-    let found = trial
-  end
-  let step = floor(step/2)
-end
-echo "code = $&found"
+.include $ROOT/benches/include/search.inc
 
 * measure with test low
-alterparam testing=0
-alterparam code = $&found
-reset
 noise v(rf_out) vrf lin 1 1g 1g
 let factor = inoise_spectrum^2/(4*1.380649e-23*290*50)
 let nf_db = 10*log10(factor)

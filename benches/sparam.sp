@@ -11,26 +11,9 @@ rport2 port2 0 50
 
 
 .control
-* search by the SAR rule on operating points, test high
-alterparam testing=1
-let found = 0
-let step = 16
-while step >= 1
-  let trial = found + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(xdut.decision) < v(vdd)/2
-    let found = trial
-  end
-  let step = floor(step/2)
-end
-echo "code = $&found"
+.include $ROOT/benches/include/search.inc
 
 * measure with test low
-alterparam testing=0
-alterparam code = $&found
-reset
 sp lin 105 0.4g 3g
 let Rbase = 50
 wrs2p sparam.s2p

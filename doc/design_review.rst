@@ -98,16 +98,20 @@ Cases from the second reading
    * - 1
      - Production trims once at 1.2 V and 27 C and stores the code, while every
        bench searches again at its own supply and temperature.
-     - Operating points of the whole circuit at tt with the code held at 17 (the
-       search result at 1.2 V and 27 C), over 1.08 to 1.32 V and -20 to 85 C.
-       I_D4/I_D3 moves from 0.570 to 0.677 against 0.642, or -11 % to +5.8 %.
-     - Holds. Still open and listed: fb follows vdd - Vgs3, so I_sink drifts while
-       the constant-gm I_D4 does not.
+     - Own benches ``held_ratio`` and ``held_iip3`` search at 1.2 V and 27 C, hold
+       the code and measure at the extremes. At tt, code 17 gives I_D4/I_D3 from
+       0.570 to 0.677 against 0.64 over 1.08 to 1.32 V and -20 to 85 C (worst
+       11.5 % at ff_cold). IIP3 holds (0.99 dBm or more at every corner).
+     - Holds for the ratio. Still open and listed as row ``held_ratio``: fb follows
+       vdd - Vgs3, so I_sink drifts while the constant-gm I_D4 does not.
    * - 2
      - The DAC span of +/-20 % cannot reach r0 at the slow corners.
-     - The trim bench at ss_hot and ss_cold and the sizing script's trim lines.
-     - Holds (see the ratio row at ss_hot). Still open and listed: the bias of M3's
-       gate must track I_D4 for the span to suffice.
+     - The trim bench at every corner. With r0 = 0.64 the search ends at code 9
+       (ss_hot), 20 (ss_cold), 17 (tt) and 31 (ff_cold), and the ratio row is met
+       at all four.
+     - The slow corners are reached, because I_D4 is 60 % of I_D3 and the ratio
+       moves less with I_sink than the case assumed. Still open and listed as
+       ``dac_span``: ff_cold ends on the top code, with no margin.
    * - 3
      - No row checks that replicas, comparator and sampling flip-flop draw nothing
        with TEST low, and a floating OTA output could make the flip-flop conduct.

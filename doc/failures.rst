@@ -81,6 +81,11 @@ the same core reads NF 3.62 dB and IIP3 -2.48 dBm.
      - 4.47 dB
      - 1.45 dBm
      - 3.9 dB
+   * - M4 150/0.5 um (higher gm/ID), Rsink 350 ohm
+     - 0.66 mA
+     - 4.43 dB
+     - 2.70 dBm
+     - 5.2 dB
 
 None meets NF of 4.5 dB and an improvement of 6 dB together, so the circuit keeps the
 first line. The row stays on the pending list. The next step is to lower M1's and
