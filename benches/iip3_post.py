@@ -15,16 +15,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from trimlna import measure  # noqa: E402
 
 
-def run_dir(cli_dir):
-    folder = os.environ.get("SIGNOFF_DIR") or cli_dir
-    if not folder:
-        raise ValueError("no run folder: set SIGNOFF_DIR or pass --dir")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ValueError(f"run folder {folder} does not exist")
-    return folder
-
-
 def iip3(path, args):
     t, v = measure.read_wrdata(path, args.vector)
     return measure.iip3_dbm(t, v, args.pin_dbm, periods=args.periods)
@@ -43,7 +33,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        folder = run_dir(args.dir)
+        folder = measure.run_folder(args.dir)
         on = iip3(folder / args.on, args)
         print(f"iip3_dbm = {on:.4f}")
         if args.off:

@@ -15,16 +15,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from trimlna import measure  # noqa: E402
 
 
-def run_dir(cli_dir):
-    folder = os.environ.get("SIGNOFF_DIR") or cli_dir
-    if not folder:
-        raise ValueError("no run folder: set SIGNOFF_DIR or pass --dir")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ValueError(f"run folder {folder} does not exist")
-    return folder
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="sparam.s2p", help="Touchstone file written by wrs2p")
@@ -32,7 +22,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        network = measure.read_touchstone(run_dir(args.dir) / args.file)
+        network = measure.read_touchstone(measure.run_folder(args.dir) / args.file)
         print(f"s11_max_db = {measure.s11_max_db(network, 0.4e9, 3e9):.4f}")
     except (OSError, ValueError) as error:
         print(f"sparam_post: {error}", file=sys.stderr)

@@ -15,16 +15,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from trimlna import measure  # noqa: E402
 
 
-def run_dir(cli_dir):
-    folder = os.environ.get("SIGNOFF_DIR") or cli_dir
-    if not folder:
-        raise ValueError("no run folder: set SIGNOFF_DIR or pass --dir")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ValueError(f"run folder {folder} does not exist")
-    return folder
-
-
 def supply_voltage(cli_vdd):
     if cli_vdd is not None:
         return cli_vdd
@@ -51,7 +41,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        folder = run_dir(args.dir)
+        folder = measure.run_folder(args.dir)
         vdd = supply_voltage(args.vdd)
         fast = settle_us(folder / args.fast, vdd)
         slow = settle_us(folder / args.slow, vdd)

@@ -1,7 +1,5 @@
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +8,8 @@ import skrf
 
 from trimlna import measure
 from trimlna.measure import F1, F2
+
+from posts import figures, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,24 +32,6 @@ def write_wrdata(path, t, columns):
     rows = np.column_stack([t, *columns.values()])
     np.savetxt(path, rows, fmt="%.12e", header=f"time {names}", comments=" ")
     return path
-
-
-def run_post(script, *args, folder=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def network(f, s11=0.0, s12=0.0, s21=0.0, s22=0.0):

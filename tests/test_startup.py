@@ -1,13 +1,14 @@
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from trimlna import measure
+
+import posts
+from posts import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -40,24 +41,8 @@ def write_wrdata(path, t, supply, current, branch="i(vdd)"):
 
 
 def run_post(*args, folder=None, vdd=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.pop("SIGNOFF_VDD", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = str(vdd)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py"), *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return posts.run_post("startup_post.py", *args, folder=folder,
+                          environment=None if vdd is None else {"SIGNOFF_VDD": str(vdd)})
 
 
 # Known settling

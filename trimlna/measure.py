@@ -1,6 +1,7 @@
 """RF figures of the LNA from ngspice transient and S-parameter results."""
 
 import operator
+import os
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,17 @@ GRID_TOLERANCE = 1e-3
 SAMPLE_TOLERANCE = 1e-3
 BIN_TOLERANCE = 1e-6
 BAND_TOLERANCE = 1e-6
+
+
+def run_folder(cli_dir=None):
+    """The bench's run folder: $SIGNOFF_DIR, else the one given on the command line."""
+    folder = os.environ.get("SIGNOFF_DIR") or cli_dir
+    if not folder:
+        raise ValueError("no run folder: set SIGNOFF_DIR or pass --dir")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ValueError(f"run folder {folder} does not exist")
+    return folder
 
 
 def available_power_dbm(vs_amplitude, rs=Z0):

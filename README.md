@@ -36,6 +36,18 @@ rows not met there are listed in `signoff/pending`.
 
 RESULTS_TABLE
 
+A few facts the benches rest on, each from a run on the schematic at tt:
+
+- The kit's sg13_lv subcircuits computed the junction areas themselves (M1's drain
+  junction reads 54 fF in the operating point).
+- rppd makes noise in `.noise`: with Rb and Rsink swapped for ideal 500 and 350 ohm
+  resistors, the core's NF moves from 3.622 to 3.617 dB.
+- The small-signal and two-tone benches find their code by the SAR rule on
+  operating points with test high, then measure with test low. The trim and chain
+  benches run the SystemVerilog SAR itself in d_cosim (Icarus).
+- The noise of a clocked circuit is not simulated: ngspice has no periodic noise
+  analysis, and every NF here is from `.noise` with test low and the clock idle.
+
 Only a final line of SIGNOFF PASS from `signoff run` is signed off. The first-cut
 circuit ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`.
 
