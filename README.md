@@ -29,12 +29,35 @@ search against replicas of I_D4 and I_D3.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C), schematic view with junction
-areas and estimated wire loads, from `make run` (one `signoff sim` run of each
-bench at tt). Every corner and the 40 mismatch samples are run by `make test`; the
-rows not met there are listed in `signoff/pending`.
+Figures on the schematic, with junction areas and estimated wire loads, at the
+four sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-20 C) and ff_cold (1.32 V, -20 C). Rows marked open are listed, with their reason,
+in `signoff/pending`. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gain, least over 0.4 to 3 GHz | >= 10 dB | 10.31 | 8.65 (open) | 8.89 (open) | 10.84 |
+| S11, greatest over 0.4 to 3 GHz | <= -8 dB | -9.47 | -10.14 | -9.25 | -8.61 |
+| NF at 1 GHz | <= 4.5 dB | 4.67 (open) | 5.16 (open) | 4.28 | 4.49 |
+| IIP3 after trim | >= -6 dBm | 9.64 | 3.16 | 4.33 | 6.86 |
+| IIP3 improvement over I_D4 off | >= 6 dB | 11.78 | 3.62 (open) | 7.78 | 8.14 |
+| I_D4/I_D3 error after trim | <= 5 % | 0.29 | 1.42 | 3.61 | 2.78 |
+| Untrimmed error at code 16 | printed | 0.46 | 4.43 | 0.78 | 10.42 |
+| Code found | | 17 | 9 | 20 | 31 |
+| Search cycles | <= 64 | 55 | 55 | 55 | 55 |
+| Rollett K, least, codes 0 and 31 | >= 1 | 2.19 | 2.39 | 2.49 | 2.22 |
+| Start-up settling | <= 20 us | 8.6 | 9.7 | 8.9 | 8.1 |
+| Power, TEST low | <= 15 mW | 14.01 | | | |
+| Whole chain: search, then IIP3 | >= -6 dBm | 8.17 | | | |
+| Sensing blocks, TEST low (own row) | <= 1 uA | 0.19 | 0.14 | 0.13 | 0.29 |
+| Held code, I_D4/I_D3 error, worst of the four supply and temperature extremes (own row) | <= 5 % | 10.98 (open) | 10.42 (open) | 10.42 (open) | 11.48 (open) |
+
+The 40 mismatch samples at tt give a trimmed error of 0.04 to 7.45 % (4 above
+5 %, open) and an untrimmed error of at most 3.6 %. The logic bench reports 0
+failures and 0 unknown outputs after reset. The figures come from the sign-off run
+of `make test` (schematic view, SIGNOFF OPEN), except the held-code rows, which come
+from `signoff sim` runs of the benches held_ratio and held_iip3 (IIP3 with the held
+code is 0.99 dBm or more at every corner). That run took 29 minutes on 8 cores.
 
 A few facts the benches rest on, each from a run on the schematic at tt:
 
