@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan of TheTrimLNA was reviewed before the first circuit, and again by reading
+The architecture of TheTrimLNA was reviewed before the first circuit, and again by reading
 it against the specification. Each finding below names the failing case, how
 serious it was, what changed, and the bench, row or test that covers it. Rows are
 those of the sign-off configuration; figures quoted come from the runs named in the
 README's results table (schematic view).
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1

@@ -51,9 +51,9 @@ Noise figure above 4.5 dB at typical
 ------------------------------------
 
 The noise bench gives 4.68 dB at 1 GHz (code 17, whole circuit). The IIP3 peak sits
-near I_D4/I_D3 = 0.64, far above the plan's 0.23, so M4 carries about 1.2 mA and gm4
-is about 8.6 mS against the planned 3 mS. The sizing script puts M4's noise share at
-0.43 against the planned 0.15. Three attempts on the core alone (ideal bias sources
+near I_D4/I_D3 = 0.64, far above the 0.23 of the architecture's budget (TheTrimLNA architecture, Budgets), so M4 carries about 1.2 mA and gm4
+is about 8.6 mS against the budgeted 3 mS. The sizing script puts M4's noise share at
+0.43 against the budgeted 0.15. Three attempts on the core alone (ideal bias sources
 at the whole circuit's bias voltages, tt, NF from .noise and IIP3 from three whole
 periods, -30 dBm a tone) show the trade against the IIP3 improvement. With M4 off
 the same core reads NF 3.62 dB and IIP3 -2.48 dBm.
@@ -89,7 +89,7 @@ the same core reads NF 3.62 dB and IIP3 -2.48 dBm.
 
 None meets NF of 4.5 dB and an improvement of 6 dB together, so the circuit keeps the
 first line. The row stays on the pending list. The next step is to lower M1's and
-Rb's shares (the plan's 0.42 and 0.10) so that M4's share fits.
+Rb's shares (0.42 and 0.10 in the budget) so that M4's share fits.
 
 Start-up close to its limit at ss_cold
 --------------------------------------
