@@ -50,11 +50,13 @@ pending:
 
 test: pytest sizing signoff pending
 
-# trim and measure at typical, one bench at a time, then the table
+# trim and measure at typical; a missed row is a result, a bench that gives no value fails
 run: all
 	mkdir -p build
-	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done | tee build/run.log
+	rm -f build/run.log
+	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 2>&1 | tee -a build/run.log; done
 	@echo; echo "Rows at typical (schematic):"; grep '^row ' build/run.log
+	@! grep -q 'not measured' build/run.log
 
 clean:
 	rm -rf build spec
