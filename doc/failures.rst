@@ -107,3 +107,22 @@ tables. M4 comes out 13 % wider than in the netlist because the tables use 5 um
 fingers and the core uses 10 um fingers, which carry 13.7 % more current per um at
 L = 0.5 um. The test stays in as an expected failure until the tables gain a finger
 width axis.
+
+Rows missed at the corners of the first sign-off run
+----------------------------------------------------
+
+The first whole sign-off run (schematic, all four corners and 40 mismatch samples)
+left these rows open. None is mended yet, and each stays on the pending list.
+
+- Gain is 8.65 dB at ss_hot and 8.89 dB at ss_cold against 10 dB. M1's gm falls at
+  the slow corner while RL grows less, so A = gm1 RL drops from 4.1 to about 3.4, and
+  the output pole takes the rest at 3 GHz.
+- The IIP3 improvement is 3.62 dB at ss_hot against 6 dB. The search stops at code 9
+  there, and with the hot threshold the best cancellation sits at another ratio than
+  r0 = 0.64.
+- Four of 40 mismatch samples end above 5 % after trim (worst 7.45 %), while the
+  untrimmed error stays below 3.6 %. The 1/20 replicas mismatch against the core
+  more than the core mismatches against its own DAC, so the search adds error. The
+  replicas need more area or a larger scale.
+- With the code held from a 1.2 V and 27 C search, I_D4/I_D3 moves by up to 11.5 %
+  at the supply and temperature extremes, because fb follows vdd - Vgs3.
