@@ -26,7 +26,7 @@ Findings on the architecture
      - M4's gate is coupled from the load tap at k = 0.75, so a loaded output
        silences M4 too.
      - stability row at codes 0 and 31, every corner; planted fault
-       ``cg4_from_cascode`` (K falls to 0.55 at tt)
+       ``cg4_from_cascode`` (K falls to 0.55 at tt in a signoff sim run of the stability bench on a patched copy, schematic)
    * - 2
      - Two close high-pass corners in the loop (Cg3 with Rg3, Cfb with 1/gm3) make
        the feedback positive between 10 and 100 MHz.
@@ -98,15 +98,16 @@ Cases from the second reading
    * - 1
      - Production trims once at 1.2 V and 27 C and stores the code, while every
        bench searches again at its own supply and temperature.
-     - Own benches ``held_ratio`` and ``held_iip3`` search at 1.2 V and 27 C, hold
-       the code and measure at the extremes. At tt, code 17 gives I_D4/I_D3 from
+     - Own benches ``held_ratio`` and ``held_iip3`` (signoff sim runs at every
+       corner, schematic) search at 1.2 V and 27 C, hold the code and measure at the
+       extremes. At tt, code 17 gives I_D4/I_D3 from
        0.570 to 0.677 against 0.64 over 1.08 to 1.32 V and -20 to 85 C (worst
        11.5 % at ff_cold). IIP3 holds (0.99 dBm or more at every corner).
      - Holds for the ratio. Still open and listed as row ``held_ratio``: fb follows
        vdd - Vgs3, so I_sink drifts while the constant-gm I_D4 does not.
    * - 2
      - The DAC span of +/-20 % cannot reach r0 at the slow corners.
-     - The trim bench at every corner. With r0 = 0.64 the search ends at code 9
+     - The trim bench at every corner (sign-off run, schematic). With r0 = 0.64 the search ends at code 9
        (ss_hot), 20 (ss_cold), 17 (tt) and 31 (ff_cold), and the ratio row is met
        at all four.
      - The slow corners are reached, because I_D4 is 60 % of I_D3 and the ratio
@@ -116,6 +117,6 @@ Cases from the second reading
      - No row checks that replicas, comparator and sampling flip-flop draw nothing
        with TEST low, and a floating OTA output could make the flip-flop conduct.
      - The standby bench: the sensing blocks with their real bias and DAC, TEST low,
-       clock running, every corner. 0.19 uA at tt, mostly the clocked flip-flop.
+       clock running, every corner (sign-off run, schematic). 0.19 uA at tt, mostly the clocked flip-flop.
      - Fixed: own row ``standby`` (at most 1 uA), and the comparator's output is
        held at vss by a NOR with the inverted TEST.

@@ -339,14 +339,20 @@ def test_garbled_touchstone_fails_both_posts(tmp_path, text):
     (tmp_path / "bad.s2p").write_text(text)
     with pytest.raises(ValueError):
         measure.read_touchstone(tmp_path / "bad.s2p")
-    for script in ("sparam_post.py", "stability_post.py"):
-        result = run_post(script, "--file", "bad.s2p", folder=tmp_path)
-        assert result.returncode != 0, script
+    for figure in ("s11_max_db", "k_min"):
+        result = run_post("touchstone_post.py", "--figure", figure, "--file", "bad.s2p", folder=tmp_path)
+        assert result.returncode != 0, figure
 
 
 def test_touchstone_posts_fail_on_missing_file(tmp_path):
-    for script in ("sparam_post.py", "stability_post.py"):
-        assert run_post(script, "--file", "none.s2p", folder=tmp_path).returncode != 0
+    for figure in ("s11_max_db", "k_min"):
+        assert run_post("touchstone_post.py", "--figure", figure, "--file", "none.s2p",
+                        folder=tmp_path).returncode != 0
+
+
+def test_touchstone_post_refuses_an_unknown_figure(lpad_folder):
+    assert run_post("touchstone_post.py", "--figure", "s22_max_db", "--file", "lpad_sparam.s2p",
+                    folder=lpad_folder).returncode != 0
 
 
 # ngspice S-parameter export
@@ -365,9 +371,11 @@ def test_ngspice_lpad_touchstone_reads_as_computed(lpad_folder):
 
 
 def test_ngspice_lpad_through_the_posts(lpad_folder):
-    result = run_post("sparam_post.py", "--file", "lpad_sparam.s2p", folder=lpad_folder)
+    result = run_post("touchstone_post.py", "--figure", "s11_max_db", "--file", "lpad_sparam.s2p",
+                      folder=lpad_folder)
     assert figures(result) == pytest.approx({"s11_max_db": -13.9794}, abs=1e-3)
-    result = run_post("stability_post.py", "--file", "lpad_sparam.s2p", folder=lpad_folder)
+    result = run_post("touchstone_post.py", "--figure", "k_min", "--file", "lpad_sparam.s2p",
+                      folder=lpad_folder)
     assert figures(result) == pytest.approx({"k_min": 3.0}, abs=1e-3)
 
 
