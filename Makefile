@@ -8,9 +8,9 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells sizing pytest signoff pending test run clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run clean
 
-all: rtl tables cells
+all: rtl tables cells layout
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -35,20 +35,39 @@ cells: venv
 	$(PYTHON) trimlna/gen_dac.py --out build/dac_id4.spice
 	diff -u cells/dac_id4.spice build/dac_id4.spice
 
+# drawn leaves; the core is compared with its netlist less the wire loads until those go
+build/layout/lna_core.spice: cells/lna_core.spice
+	mkdir -p build/layout
+	sed '/^c_wire_/d' $< > $@
+build/gds/lna_core.gds: layout/lna_core.py layout/devices.py layout/wiring.py cells/lna_core.spice | venv
+	$(PYTHON) layout/lna_core.py
+build/gds/dac_id4.gds: layout/dac_id4.py layout/devices.py layout/wiring.py trimlna/gen_dac.py | venv
+	$(PYTHON) layout/dac_id4.py
+layout: build/layout/lna_core.spice build/gds/lna_core.gds build/gds/dac_id4.gds
+
+pictures: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core_layout.png -rd width=1000
+	klayout -zz -r layout/plot.py -rd gds=build/gds/dac_id4.gds -rd png=doc/dac_id4_layout.png -rd width=800
+
+# LU.b and wide-metal spacing on the drawn leaves; a missing GDS fails here
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds build/gds/dac_id4.gds
+
 sizing: tables
 	$(PYTHON) -m trimlna.sizing --tables build/gmid
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each judged whole
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest sizing signoff pending
+test: pytest sizing rules signoff pending
 
 # trim and measure at typical; a missed row is a result, a bench that gives no value fails
 run: all

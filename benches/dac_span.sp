@@ -1,0 +1,18 @@
+TheTrimLNA I_D4 DAC span: supply current at code 31 over code 0
+* vbp from the bias cell's 8/1 um mirror device at its 64 uA, which the units copy at 1/112
+vbias bias 0 {vdd}
+iref vbp 0 64u
+xm_mirror vbp vbp bias bias sg13_lv_pmos w=8u l=1u ng=1
+
+* en_pf high, test low; each DAC has its own supply to read
+vzero supply_zero 0 {vdd}
+vfull supply_full 0 {vdd}
+xdac_zero supply_zero 0 vbp vb4_zero 0 0 0 0 0 bias 0 dac_id4
+xdac_full supply_full 0 vbp vb4_full bias bias bias bias bias bias 0 dac_id4
+
+.control
+op
+let span = i(vfull) / i(vzero)
+print span
+.endc
+.end
