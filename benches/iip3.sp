@@ -2,24 +2,63 @@ TheTrimLNA two-tone IIP3 at the searched code, I_D4 on and off
 .include $ROOT/benches/include/lna.inc
 .include $ROOT/benches/include/code.inc
 
-* -30 dBm available per tone from 50 ohm
-vtone1 tone1 0 dc 0 sin(0 20m 1.425g)
-vtone2 tone2 tone1 dc 0 sin(0 20m 1.575g)
+* pin is the available power per tone; held searches at 1.2 V and 27 C and holds the code;
+* slope adds a record 5 dB lower for the IM3 slope
+.param pin=-30 held=0 slope=0
+.param tone_amplitude={sqrt(8*50*1e-3*10**(pin/10))}
+vtone1 tone1 0 dc 0 sin(0 {tone_amplitude} 1.425g)
+vtone2 tone2 tone1 dc 0 sin(0 {tone_amplitude} 1.575g)
 rrf tone2 rf_block 50
 cblock rf_block rf_in 1n
 
-.save v(vdd) v(rf_out) v(xdut.decision)
+* settings read back in the control block
+vpin pin_level 0 {pin}
+rpin pin_level 0 1meg
+vheld held_level 0 {held}
+rheld held_level 0 1meg
+vslope slope_level 0 {slope}
+rslope slope_level 0 1meg
+
+.save v(vdd) v(rf_out) v(xdut.decision) v(pin_level) v(held_level) v(slope_level)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+op
+let pin_dbm = v(pin_level)
+let held = v(held_level)
+let slope = v(slope_level)
+
+* the search keeps its vectors in the constant plot, so these move there too
+setplot const
+let pin_dbm = op1.pin_dbm
+let held = op1.held
+let slope = op1.slope
+print pin_dbm
+if held > 0.5
+  set search_vdd = 1.2
+  set search_temp = 27
+end
 .include $ROOT/benches/include/search.inc
 
-* two tones with test low, I_D4 on, then off
+* two tones with test low, I_D4 on
 tran 5p 53.333n 0 5p
 linearize v(rf_out)
 wrdata iip3_on.txt v(rf_out)
+
+if slope > 0.5
+  let pin_low_dbm = pin_dbm - 5
+  print pin_low_dbm
+  alterparam pin = $&pin_low_dbm
+  reset
+  tran 5p 53.333n 0 5p
+  linearize v(rf_out)
+  wrdata iip3_low.txt v(rf_out)
+  alterparam pin = $&pin_dbm
+end
+
+* I_D4 off
 alterparam enable=0
 reset
 tran 5p 53.333n 0 5p

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,18 +15,35 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from trimlna import measure  # noqa: E402
 
+LEVEL = re.compile(r"^(pin_dbm|pin_low_dbm) = (\S+)\s*$", re.M)
 
-def iip3(path, args):
-    t, v = measure.read_wrdata(path, args.vector)
-    return measure.iip3_dbm(t, v, args.pin_dbm, periods=args.periods)
+
+def logged_levels(path):
+    """Tone levels that the deck printed, by name; each may appear at most once."""
+    text = Path(path).read_text()
+    levels = {}
+    for name, value in LEVEL.findall(text):
+        if name in levels:
+            raise ValueError(f"{path}: {name} printed twice")
+        try:
+            levels[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {value!r} is not a number") from None
+    return levels
+
+
+def record(folder, name, args):
+    return measure.read_wrdata(folder / name, args.vector)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--on", required=True, help="wrdata file with the linearizer on")
     parser.add_argument("--off", help="wrdata file with the linearizer off")
-    parser.add_argument("--pin-dbm", type=float, required=True,
-                        help="available power per tone from the 50 ohm source")
+    parser.add_argument("--low", help="wrdata file with the linearizer on, tones at pin_low_dbm")
+    parser.add_argument("--pin-dbm", type=float,
+                        help="available power per tone; read from the deck's log when absent")
+    parser.add_argument("--log", default="run.log", help="the deck's log, for its printed tone levels")
     parser.add_argument("--periods", type=int, default=measure.PERIODS,
                         help="whole 75 MHz periods at the end of the record to analyse")
     parser.add_argument("--vector", help="vector name, needed when the file holds several")
@@ -34,12 +52,22 @@ def main():
 
     try:
         folder = measure.run_folder(args.dir)
-        on = iip3(folder / args.on, args)
-        print(f"iip3_dbm = {on:.4f}")
+        levels = logged_levels(folder / args.log) if args.pin_dbm is None or args.low else {}
+        pin = args.pin_dbm if args.pin_dbm is not None else levels.get("pin_dbm")
+        if pin is None:
+            raise ValueError(f"no --pin-dbm and no pin_dbm line in {folder / args.log}")
+
+        on = record(folder, args.on, args)
+        print(f"iip3_dbm = {measure.iip3_dbm(*on, pin, periods=args.periods):.4f}")
         if args.off:
-            off = iip3(folder / args.off, args)
+            off = measure.iip3_dbm(*record(folder, args.off, args), pin, periods=args.periods)
             print(f"iip3_off_dbm = {off:.4f}")
-            print(f"improvement_db = {on - off:.4f}")
+            print(f"improvement_db = {measure.iip3_dbm(*on, pin, periods=args.periods) - off:.4f}")
+        # the low-level record exists only for runs whose deck printed pin_low_dbm
+        if args.low and "pin_low_dbm" in levels:
+            low = record(folder, args.low, args)
+            slope = measure.im3_slope(on, low, pin, levels["pin_low_dbm"], periods=args.periods)
+            print(f"im3_slope = {slope:.4f}")
     except (OSError, ValueError) as error:
         print(f"iip3_post: {error}", file=sys.stderr)
         return 1

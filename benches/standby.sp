@@ -3,15 +3,16 @@ TheTrimLNA trim sensing with TEST low: replicas, comparator, sampling flip-flop 
 
 * the sensing blocks with their real bias and DAC neighbours
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vb1 vbc ibias bias_cgm
+xbias vdd 0 vbp vb1 vbc vb5 ibias bias_cgm
 xdac vdd 0 vbp vb4 0 0 0 0 vdd vdd test dac_id4
-xreplica vdd 0 vb4 test vr3 vr4 replica
+xreplica vdd 0 vb4 vb5 test vr3 vr4 replica
 xcomparator vr3 vr4 decision ibias test vdd 0 comparator
 xsample cmp cmp_b clk decision rst_n vdd 0 sg13g2_dfrbp_1
 xmux vr4 vr3 atest test select vdd 0 test_mux
 .probe i(xreplica,1) i(xcomparator,4) i(xcomparator,6) i(xsample,6) i(xmux,6)
 c_bias_bypass vb1 0 2p
 c_cascode_bypass vbc 0 2p
+c_sink_bypass vb5 0 2p
 r_atest atest 0 10meg
 
 * test low, tester clock still running

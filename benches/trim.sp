@@ -1,7 +1,7 @@
 TheTrimLNA on-chip I_D4 search with the SAR logic in d_cosim, 10 MHz clock
 .include $ROOT/benches/include/lna.inc
 
-.param r0=0.64 t_release=8u
+.param r0=0.45 t_release=8u
 .probe i(xdut,5) i(xdut,6)
 
 * quiet input
@@ -12,7 +12,7 @@ cblock rf_block rf_in 1n
 .include $ROOT/benches/include/sar.inc
 
 .save v(done) v(test) v(code0) v(code1) v(code2) v(code3) v(code4) xdut:vdd_sf#branch xdut:vss_pf#branch
-.tran 1n 8u 0 2n
+.tran 1n 8u 0 1n
 
 * core ratio at the reset code, and after the search while test still forces I_D4 on
 .meas tran sf_untrimmed avg xdut:vdd_sf#branch from=0.7u to=0.95u

@@ -1,17 +1,44 @@
-* TheTrimLNA trim replicas: I_D4 and scaled I_D3 at the core's own terminal voltages
-.subckt replica vdd vss vb4 test vr3 vr4
+* TheTrimLNA trim replicas: I_D3 and twice I_D4 at a copy of fb, read against r0 through a resistor ratio
+.subckt replica vdd vss vb4 vb5 test vr3 vr4
 
-* I_D3 branch, 1/20 of the feedback path
-xr_load3 vdd vr3 vss rppd w=1u l=8.6u                          ; 2.27 kohm, 0.25 V at 110 uA
-xm_follower vr3 vdd fbr vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; M3/20, gate at vdd as in the core
-xr_sink fbr sink_bottom vss rppd w=1u l=25u                     ; 20 x Rsink
-xm_sink_switch sink_bottom test vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; wide so its drop stays below 0.5 %
-xm_pf_a pf_a_drain vb4 vss vss sg13_lv_nmos w=3u l=0.5u ng=1    ; M4/20 pulling on fbr
-xm_pf_a_switch fbr test pf_a_drain vss sg13_lv_nmos w=4u l=0.13u ng=1
+* test inverter
+xm_test_p test_n test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                  ; logic, minimum length
+xm_test_n test_n test vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; logic, minimum length
 
-* I_D4 branch, read against r0 through the load ratio
-xr_load4 vdd vr4 vss rppd w=1u l=14.4u                         ; 1.66 x R3, which balances at a core I_D4/I_D3 of r0 = 0.64
-xm_copy vr4 vdd fb_copy vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; M3/20 at r0 density, holds the drain at a copy of fb
-xm_pf_b_switch fb_copy test pf_b_drain vss sg13_lv_nmos w=4u l=0.13u ng=1
-xm_pf_b pf_b_drain vb4 vss vss sg13_lv_nmos w=3u l=0.5u ng=1    ; M4/20 read out
+* loads: nineteen equal rppd units, ten in parallel for the I_D3 branch and nine for the
+* I_D4 branch, so R3/R4 = 0.9 and the branches balance at I_D4/I_D3 = r0 = 0.45
+xr_load3_a vdd vr3 vss rppd w=2u l=14.39u                                     ; 1.9 kohm unit, 0.25 V across either branch
+xr_load3_b vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_c vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_d vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_e vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_f vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_g vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_h vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_i vdd vr3 vss rppd w=2u l=14.39u
+xr_load3_j vdd vr3 vss rppd w=2u l=14.39u
+xr_load4_a vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_b vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_c vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_d vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_e vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_f vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_g vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_h vdd vr4 vss rppd w=2u l=14.39u
+xr_load4_i vdd vr4 vss rppd w=2u l=14.39u
+
+* I_D3 branch: copies of M3, M4 and the sink
+xm_switch3 follower3 test_n vr3 vdd sg13_lv_pmos w=100u l=0.13u ng=20         ; opens the branch with test low, 30 mV drop only lowers the follower's Vds
+xm_follower3 follower3 vdd source3 vss sg13_lv_nmos w=28.8u l=0.22u ng=16     ; M3, so fb3 copies fb
+xr_follower3 source3 fb3 vss rppd w=12u l=1.093u                              ; M3's degeneration
+xm_pf3 fb3 vb4 vss vss sg13_lv_nmos w=39u l=0.5u ng=10                        ; M4
+xm_sink3 fb3 vb5 sink3 vss sg13_lv_nmos w=100u l=0.5u ng=10                   ; the sink
+xr_sink3 sink3 vss vss rppd w=4u l=1.271u                                     ; the sink's degeneration
+
+* I_D4 branch: two copies of M4
+xm_switch4 follower4 test_n vr4 vdd sg13_lv_pmos w=100u l=0.13u ng=20         ; as the I_D3 switch
+xm_follower4 follower4 vdd source4 vss sg13_lv_nmos w=25.2u l=0.22u ng=14     ; 14/16 of M3 carries 2 I_D4 near M3's density
+xr_follower4 source4 fb4 vss rppd w=10.5u l=1.093u                            ; M3's degeneration times 16/14
+xm_pf4_a fb4 vb4 vss vss sg13_lv_nmos w=39u l=0.5u ng=10                      ; M4 as drawn
+xm_pf4_b fb4 vb4 vss vss sg13_lv_nmos w=39u l=0.5u ng=10                      ; second copy halves the replica's share of the mismatch
 .ends replica

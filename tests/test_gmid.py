@@ -31,7 +31,8 @@ def curves(table):
     for i in range(table.l.size):
         for j in range(table.vds.size):
             for k in range(table.vsb.size):
-                yield {name: values[i, j, k] for name, values in table.fields.items()}
+                for m in range(table.finger.size):
+                    yield {name: values[i, j, k, m] for name, values in table.fields.items()}
 
 
 def test_every_table_present(tables):
@@ -116,10 +117,12 @@ def test_corners_order_current(tables):
 def test_lookup_on_grid_and_between(tables):
     table = tables[("sg13_lv_nmos", "tt")]
     index = 100
-    point = table.at(0.5, 0.6, vsb=0.3, vgs=table.vgs[index])
-    assert point["id_per_um"] == pytest.approx(table.fields["id"][2, 2, 1, index])
+    point = table.at(0.5, 0.6, vsb=0.3, vgs=table.vgs[index], finger=5.0)
+    assert point["id_per_um"] == pytest.approx(table.fields["id"][2, 2, 1, 2, index])
     assert point["gm_id"] == pytest.approx(
-        table.fields["gm"][2, 2, 1, index] / table.fields["id"][2, 2, 1, index])
+        table.fields["gm"][2, 2, 1, 2, index] / table.fields["id"][2, 2, 1, 2, index])
+    narrow = table.at(0.5, 0.6, vsb=0.3, vgs=table.vgs[index], finger=1.0)
+    assert narrow["id_per_um"] == pytest.approx(table.fields["id"][2, 2, 1, 0, index])
 
     for gm_id in (8.0, 15.0, 22.0):
         point = table.at(0.3, 0.5, vsb=0.1, gm_id=gm_id)
@@ -133,6 +136,18 @@ def test_lookup_on_grid_and_between(tables):
     high = table.at(0.5, 0.6, gm_id=10)
     assert high["vgs"] > low["vgs"] and high["id_per_um"] > low["id_per_um"]
     assert low["gm2_gm"] > 0 and high["gm1_gm"] > 0
+
+
+def test_narrow_fingers_carry_less_current_per_um(tables):
+    # at L = 0.13 um the kit's narrow-width effect is strong; at 2 um it is weak
+    table = tables[("sg13_lv_nmos", "tt")]
+    narrow = table.at(0.13, 0.4, vgs=0.6, finger=1.0)["id_per_um"]
+    wide = table.at(0.13, 0.4, vgs=0.6, finger=10.0)["id_per_um"]
+    assert 0.45 < narrow / wide < 0.85
+    between = table.at(0.13, 0.4, vgs=0.6, finger=3.0)["id_per_um"]
+    assert narrow < between < wide
+    with pytest.raises(ValueError):
+        table.at(0.13, 0.4, vgs=0.6, finger=0.5)
 
 
 def test_width_for_scales_with_current(folder, tables):

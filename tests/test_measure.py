@@ -111,6 +111,27 @@ def test_worse_im3_side_decides(lower, upper):
     assert measure.iip3_dbm(t, v, -20.0) == pytest.approx(-20 + (-3.0103 + 40) / 2, abs=1e-4)
 
 
+@pytest.mark.parametrize("power", [2, 3])
+def test_im3_slope_of_a_known_law(power):
+    # IM3 grows as the tone amplitude to this power, so its slope in dB per dB is power
+    t = grid()
+    def record(pin_dbm):
+        amplitude = measure.source_amplitude(pin_dbm) / 2
+        im3 = 0.5 * (amplitude / 0.1) ** power * 1e-2
+        return t, tones(t, {F1: amplitude, F2: amplitude, IM3_LOW: im3, IM3_HIGH: im3 / 2})
+    slope = measure.im3_slope(record(-20.0), record(-25.0), -20.0, -25.0)
+    assert slope == pytest.approx(power, abs=1e-3)
+
+
+def test_im3_slope_needs_the_high_record_first():
+    t = grid()
+    low = (t, tones(t, {F1: 0.01, F2: 0.01, IM3_LOW: 1e-5, IM3_HIGH: 1e-5}))
+    high = (t, tones(t, {F1: 0.02, F2: 0.02, IM3_LOW: 8e-5, IM3_HIGH: 8e-5}))
+    assert measure.im3_slope(high, low, -20.0, -26.0206) == pytest.approx(3.0, abs=1e-3)
+    with pytest.raises(ValueError, match="not above"):
+        measure.im3_slope(low, high, -26.0206, -20.0)
+
+
 def test_iip3_rejects_im3_in_the_floor():
     t = grid()
     v = tones(t, {F1: 1.0, F2: 1.0}) + np.random.default_rng(2).normal(0, 1e-4, t.size)
@@ -220,6 +241,42 @@ def test_iip3_post_prints_on_off_and_improvement(tmp_path):
 
     result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", "--dir", str(tmp_path))
     assert figures(result) == pytest.approx({"iip3_dbm": 0.0}, abs=1e-3)
+
+
+def test_iip3_post_reads_the_levels_from_the_deck_log(tmp_path):
+    t = grid()
+    on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
+    low = tones(t, {F1: 0.5, F2: 0.5, IM3_LOW: 1.25e-4, IM3_HIGH: 1e-5})
+    write_wrdata(tmp_path / "on.txt", t, {"v(out)": on})
+    write_wrdata(tmp_path / "low.txt", t, {"v(out)": low})
+    (tmp_path / "run.log").write_text("pin_dbm = -2.000000e+01\npin_low_dbm = -2.602060e+01\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
+    assert figures(result) == pytest.approx({"iip3_dbm": 10.0, "im3_slope": 3.0}, abs=1e-3)
+
+    # without pin_low_dbm the deck made no low record, so no slope is printed
+    (tmp_path / "run.log").write_text("pin_dbm = -2.000000e+01\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
+    assert figures(result) == pytest.approx({"iip3_dbm": 10.0}, abs=1e-3)
+
+
+@pytest.mark.parametrize("log", [None, "", "pin_dbm = -20\npin_dbm = -20\n", "pin_dbm = abc\n"])
+def test_iip3_post_fails_on_a_missing_or_garbled_level(tmp_path, log):
+    t = grid()
+    write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    result = run_post("iip3_post.py", "--on", "on.txt", folder=tmp_path)
+    assert result.returncode != 0
+    assert "iip3_post" in result.stderr
+
+
+def test_iip3_post_fails_when_the_low_record_is_missing(tmp_path):
+    t = grid()
+    write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})
+    (tmp_path / "run.log").write_text("pin_dbm = -20\npin_low_dbm = -25\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
+    assert result.returncode != 0
+    assert "low.txt" in result.stderr
 
 
 @pytest.mark.parametrize("content", [

@@ -5,14 +5,14 @@ from pathlib import Path
 
 BASE_UNITS = 62          # 0.8 of the nominal current, in LSB units
 BITS = 5
-UNIT_SOURCE = "w=0.5u l=7u ng=1"
+UNIT_SOURCE = "w=2.29u l=6u ng=1"
 UNIT_SWITCH = "w=0.5u l=0.13u ng=1"
 
 
 def unit_lines(group, index, gate):
     node = f"s_{group}_{index}"
     return [
-        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}    ; W/L 1/112 of the bias mirror, one LSB",
+        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}    ; W/L 1/210 of the bias mirror, one LSB of 0.75 uA",
         f"xm_switch_{group}_{index} vb4 {gate} {node} vdd sg13_lv_pmos {UNIT_SWITCH}    ; minimum switch, one a unit for the common centroid",
     ]
 
@@ -55,7 +55,7 @@ def netlist():
     lines += [
         "",
         "* M4 reference diode",
-        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=3u l=0.5u ng=1    ; M4/20, same L as M4",
+        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=3.9u l=0.5u ng=1    ; one M4 finger, so I_D4 is ten times the DAC current",
         "",
         "* M4 off when disabled",
         "xm_pf_off vb4 en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; pulls vb4 and so M4 off when disabled",

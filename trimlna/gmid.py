@@ -19,13 +19,16 @@ CORNERS = {
     "ff_cold": ("mos_ff", -20.0),
 }
 
-LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 6.0)
 VDS = (0.2, 0.4, 0.6, 0.9)
 VSB = (0.0, 0.3)
 VGS_STOP = 1.32
 VGS_STEP = 0.005
-WIDTH_UM = 10.0
 FINGERS = 2
+
+# The kit's models carry up to 1.7 times more current per um in wide fingers than
+# in narrow ones at L = 0.13 um, so the tables have a finger-width axis.
+FINGER_WIDTHS_UM = (1.0, 2.0, 5.0, 10.0)
 
 # PSP operating-point outputs read from every instance
 OP_NAMES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol")
@@ -35,6 +38,7 @@ FIT_POINTS = 11
 FIT_ORDER = 3
 
 MAX_PARALLEL = 4
+SAVE_CHUNK = 200
 
 
 def pdk_root():
@@ -79,8 +83,8 @@ def osdi_lines():
     return lines
 
 
-def instance_name(i, j, k):
-    return f"xm{i}_{j}_{k}"
+def instance_name(i, j, k, m):
+    return f"xm{i}_{j}_{k}_{m}"
 
 
 def netlist(device, corner):
@@ -105,15 +109,18 @@ def netlist(device, corner):
     for i, length in enumerate(LENGTHS_UM):
         for j in range(len(VDS)):
             for k in range(len(VSB)):
-                name = instance_name(i, j, k)
-                lines.append(f"{name} d{j} g 0 b{k} {device} w={WIDTH_UM}u l={length}u ng={FINGERS}")
-                vectors += [f"@n.{name}.n{device}[{op}]" for op in OP_NAMES]
+                for m, finger in enumerate(FINGER_WIDTHS_UM):
+                    name = instance_name(i, j, k, m)
+                    lines.append(f"{name} d{j} g 0 b{k} {device} w={finger * FINGERS}u l={length}u ng={FINGERS}")
+                    vectors += [f"@n.{name}.n{device}[{op}]" for op in OP_NAMES]
     stop = sign * VGS_STOP
     step = sign * VGS_STEP
+    # ngspice refuses a save line with too many arguments, so the list is split
+    saves = ["save " + " ".join(vectors[start:start + SAVE_CHUNK]) for start in range(0, len(vectors), SAVE_CHUNK)]
     lines += [
         ".control",
         "set num_threads=1",
-        "save " + " ".join(vectors),
+        *saves,
         f"dc vg 0 {stop:.6g} {step:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -141,7 +148,7 @@ def run_sweep(device, corner, run_folder):
     )
     log = result.stdout + result.stderr
     (run_folder / "sweep.log").write_text(log)
-    if result.returncode != 0 or not output.is_file() or re.search(r"^\s*error", log, re.I | re.M):
+    if result.returncode != 0 or not output.is_file() or re.search(r"^\s*error|too many args", log, re.I | re.M):
         raise RuntimeError(f"ngspice sweep failed for {device} {corner}, see {run_folder / 'sweep.log'}")
     return read_sweep(output)
 
@@ -176,16 +183,19 @@ def fit_derivatives(y, step):
 
 def build_table(device, corner, columns):
     vgs = np.abs(columns["v-sweep"])
-    shape = (len(LENGTHS_UM), len(VDS), len(VSB), vgs.size)
+    shape = (len(LENGTHS_UM), len(VDS), len(VSB), len(FINGER_WIDTHS_UM), vgs.size)
     fields = {op: np.empty(shape) for op in OP_NAMES}
     for i in range(len(LENGTHS_UM)):
         for j in range(len(VDS)):
             for k in range(len(VSB)):
-                name = instance_name(i, j, k)
-                for op in OP_NAMES:
-                    fields[op][i, j, k] = columns[f"@n.{name}.n{device}[{op}]"]
+                for m in range(len(FINGER_WIDTHS_UM)):
+                    name = instance_name(i, j, k, m)
+                    for op in OP_NAMES:
+                        fields[op][i, j, k, m] = columns[f"@n.{name}.n{device}[{op}]"]
 
-    gm = fields["gm"] / WIDTH_UM
+    # per um of total width
+    width = (np.array(FINGER_WIDTHS_UM) * FINGERS)[:, None]
+    gm = fields["gm"] / width
     gm1, gm2 = fit_derivatives(gm, VGS_STEP)
     library, temperature = CORNERS[corner]
     return {
@@ -193,20 +203,20 @@ def build_table(device, corner, columns):
         "corner": corner,
         "library": library,
         "temperature": temperature,
-        "width_um": WIDTH_UM,
         "fingers": FINGERS,
         "l": np.array(LENGTHS_UM),
         "vds": np.array(VDS),
         "vsb": np.array(VSB),
+        "finger": np.array(FINGER_WIDTHS_UM),
         "vgs": vgs,
-        "id": fields["ids"] / WIDTH_UM,
+        "id": fields["ids"] / width,
         "gm": gm,
-        "gds": fields["gds"] / WIDTH_UM,
-        "gmb": fields["gmb"] / WIDTH_UM,
+        "gds": fields["gds"] / width,
+        "gmb": fields["gmb"] / width,
         "vth": fields["vth"],
         "vdsat": fields["vdss"],
         # intrinsic cgg plus both overlaps, matching the AC gate current
-        "cgg": (fields["cgg"] + fields["cgsol"] + fields["cgdol"]) / WIDTH_UM,
+        "cgg": (fields["cgg"] + fields["cgsol"] + fields["cgdol"]) / width,
         "gm1": gm1,
         "gm2": gm2,
     }
@@ -242,6 +252,7 @@ class Table:
         self.l = data["l"]
         self.vds = data["vds"]
         self.vsb = data["vsb"]
+        self.finger = data["finger"]
         self.vgs = data["vgs"]
         self.fields = {name: data[name] for name in
                        ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "gm1", "gm2")}
@@ -260,8 +271,8 @@ class Table:
         fraction = float(np.clip((x - a) / (b - a), 0.0, 1.0))
         return [(index, 1.0 - fraction), (index + 1, fraction)]
 
-    def _curve_point(self, i, j, k, gm_id, vgs):
-        values = {name: array[i, j, k] for name, array in self.fields.items()}
+    def _curve_point(self, i, j, k, m, gm_id, vgs):
+        values = {name: array[i, j, k, m] for name, array in self.fields.items()}
         # current interpolated in log, since it scales roughly as W/L
         curve = {
             "log_id": np.log(values["id"]),
@@ -281,6 +292,7 @@ class Table:
             if not falling[-1] <= gm_id <= falling[0]:
                 raise ValueError(
                     f"gm/ID={gm_id} not reached at L={self.l[i]} Vds={self.vds[j]} Vsb={self.vsb[k]} "
+                f"finger={self.finger[m]} "
                     f"(range {falling[-1]:.3g}..{falling[0]:.3g} /V)")
             vgs = float(np.interp(gm_id, falling[::-1], self.vgs[peak:][::-1]))
         elif not self.vgs[0] <= vgs <= self.vgs[-1]:
@@ -289,18 +301,20 @@ class Table:
         point["vgs"] = vgs
         return point
 
-    def at(self, l, vds, vsb=0.0, gm_id=None, vgs=None):
+    def at(self, l, vds, vsb=0.0, gm_id=None, vgs=None, finger=5.0):
+        """Per-um values at one bias, for a device of the given finger width in um."""
         if (gm_id is None) == (vgs is None):
             raise ValueError("give exactly one of gm_id and vgs")
         total = {}
         for i, wi in self._bracket(self.l, l, "l", log=True):
             for j, wj in self._bracket(self.vds, vds, "vds"):
                 for k, wk in self._bracket(self.vsb, vsb, "vsb"):
-                    weight = wi * wj * wk
-                    if weight == 0:
-                        continue
-                    for name, value in self._curve_point(i, j, k, gm_id, vgs).items():
-                        total[name] = total.get(name, 0.0) + weight * value
+                    for m, wm in self._bracket(self.finger, finger, "finger", log=True):
+                        weight = wi * wj * wk * wm
+                        if weight == 0:
+                            continue
+                        for name, value in self._curve_point(i, j, k, m, gm_id, vgs).items():
+                            total[name] = total.get(name, 0.0) + weight * value
         total["id_per_um"] = float(np.exp(total.pop("log_id")))
         return total
 
@@ -314,8 +328,8 @@ def load(device, corner, folder="build/gmid"):
         return Table(dict(data))
 
 
-def width_for(device, corner, l, vds, gm_id, current, folder="build/gmid", vsb=0.0):
-    point = load(device, corner, folder).at(l, vds, vsb=vsb, gm_id=gm_id)
+def width_for(device, corner, l, vds, gm_id, current, folder="build/gmid", vsb=0.0, finger=5.0):
+    point = load(device, corner, folder).at(l, vds, vsb=vsb, gm_id=gm_id, finger=finger)
     return current / point["id_per_um"]
 
 

@@ -58,9 +58,8 @@ def tone_amplitudes(t, v, freqs, period=TONE_PERIOD, periods=PERIODS):
     return spectrum[bins]
 
 
-def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
-    """Two-tone IIP3 in dBm, referred to the available power per tone pin_dbm."""
-    pin_dbm = _finite("pin_dbm", pin_dbm)
+def tone_levels_db(t, v, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
+    """Mean fundamental and worse IM3 level in dB (peak volts) of a two-tone record."""
     f1 = _positive("f1", f1)
     f2 = _positive("f2", f2)
     if not f1 < f2 < 2 * f1:
@@ -84,9 +83,25 @@ def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
             )
 
     levels = _db(spectrum[bins])
-    fundamental = np.mean(levels[:2])
-    im3 = np.max(levels[2:])
+    return float(np.mean(levels[:2])), float(np.max(levels[2:]))
+
+
+def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
+    """Two-tone IIP3 in dBm, referred to the available power per tone pin_dbm."""
+    pin_dbm = _finite("pin_dbm", pin_dbm)
+    fundamental, im3 = tone_levels_db(t, v, f1, f2, period, periods)
     return float(pin_dbm + (fundamental - im3) / 2)
+
+
+def im3_slope(high, low, pin_high_dbm, pin_low_dbm, **tones):
+    """dB of IM3 per dB of tone power between two records, each given as (t, v)."""
+    pin_high_dbm = _finite("pin_high_dbm", pin_high_dbm)
+    pin_low_dbm = _finite("pin_low_dbm", pin_low_dbm)
+    if not pin_high_dbm > pin_low_dbm:
+        raise ValueError(f"the high level {pin_high_dbm:g} dBm is not above the low level {pin_low_dbm:g} dBm")
+    _, im3_high = tone_levels_db(*high, **tones)
+    _, im3_low = tone_levels_db(*low, **tones)
+    return float((im3_high - im3_low) / (pin_high_dbm - pin_low_dbm))
 
 
 def s11_max_db(network, fmin=0.4e9, fmax=3e9):

@@ -1,0 +1,172 @@
+Architecture
+============
+
+TheTrimLNA is a shunt-feedback LNA for 0.4 to 3 GHz on IHP SG13G2, built from
+sg13_lv devices and running from 1.08 to 1.32 V over -20 to 85 C. Its IIP3 comes
+from a common-source device M4 that pulls on the feedback node with the output
+swing and cancels the second-order current of the source follower M3, as in
+"Wide-band, high linear low noise amplifier design in 0.18 um CMOS technology"
+(Othman et al., IEICE Electronics Express, 2010), sections 2 and 3. The
+cancellation holds near one ratio I_D4/I_D3 only, so I_D4 is trimmed on the
+tester by a SAR search against replicas of I_D4 and I_D3.
+
+This page describes the design as it now stands. It replaces the bias and the
+trim path of the first plan (TheTrimLNA architecture, revision 2), which missed
+gain, noise and the IIP3 improvement at the slow corners and drifted with supply
+and temperature once trimmed.
+
+Signal path
+-----------
+
+::
+
+                    vdd                        vdd_sf (vdd)
+                     |                          |
+                    RL (rppd)          Rg3     M3 (source follower)
+                     |                 vdd --/\/-- g3 --||-- out     (Cg3)
+   out <-------------+                          |
+                     |                         R3s (rppd)
+                    M2 (cascode, vbc)           |
+                     | x                        fb ----||---- in  (Cfb)
+   in = rf_in ----- M1                          |    |
+                     |                        M5     M4 (positive feedback)
+                    vss                  (sink, vb5)  gate g4 --||-- out (Cg4),
+                                                |     Rg4 to vb4; source vss_pf
+                                               R5
+                                                |
+                                               vss
+
+M1 converts the input to current and M2 cascodes it into RL. The gain from the
+input pin is A = gm1 RL. M3 samples the output through Cg3 and drives the
+feedback node fb, which Cfb ties to the input at RF, so the loop sets the input
+conductance near g3 (1 + A) - gm4 A, where g3 = gm3 / (1 + gm3 R3s) is M3 with its
+source resistor. M4 sees the whole output swing through Cg4 and pulls on fb. Its
+second-order current cancels that of M3 when
+
+    gm4' / g3' = ((1 + A) / A)^2,    with g3' = gm3' / (1 + gm3 R3s)^3
+
+The fundamental feedback stays negative as long as g3 (1 + A) > gm4 A, which
+needs M4's gm'/gm to be well above M3's. M3 therefore runs at gm/ID near 7 with
+R3s, while M4 runs at gm/ID near 10. KCL at fb gives I_D3 = I_D4 + I_sink, so
+I_D3 > I_D4 at every code.
+
+M4 takes its gate from the output itself (k = 1). A tap of the load, as first
+planned, lowers the swing at M4's gate by k and asks for 1/k^2 more gm4', which
+costs the same output capacitance and more positive feedback for the same
+cancellation. A shorted output still silences M4.
+
+M3's gate is tied to vdd through Rg3, so fb = vdd - Vgs3 - I_D3 R3s. It moves
+with the supply, but no current does: the sink M5 and M4 are both current
+sources from the bias, and I_D3 is their sum. At 1.08 V and 85 C, fb stays near
+0.4 V, which leaves M4 and the degenerated sink their saturation margin.
+
+rf_in is M1's gate at the bias vb1, reached through Rb. The source is AC-coupled
+outside the IP, as on a tester's bias tee. Benches model it as a 50-ohm port
+with a 1 nF block.
+
+Bias
+----
+
+Every current of the core derives from one constant-gm loop whose two devices
+are single fingers of M1 at L = 0.13 um, cascoded by fingers of M2 so that they
+sit at M1's drain voltage x. The loop sets the unit's gm near 1/R_ref, with R_ref
+an rppd resistor like RL, so gm1 RL = 74 gm_unit RL holds within about 8 % over
+process, supply and temperature. A loop of long devices, as in the first cut,
+let I_D1 swing from 5.5 to 10.3 mA, because M1 at L = 0.13 um does not follow the
+long devices' gm.
+
+========  =====================================================  ==================
+Output    Made from                                              Current at tt
+========  =====================================================  ==================
+vbp       PMOS diode of the loop                                 115 uA a branch
+vbc       quarter-current diode at M2's density on 10.8 kohm     29 uA
+vb1       cascoded two-finger copy of M1 and M2                  230 uA
+vb5       one finger of the sink on ten times R5                 73 uA
+vb4       I_D4 DAC into one finger of M4                         49 uA at code 16
+ibias     comparator tail reference, off with TEST low           10 uA in TEST
+========  =====================================================  ==================
+
+The start-up pulls vbp down while vbc is low. It senses vbc and not the loop's
+gate node vbn, because vbn floats high with the cascodes off and would release
+the start-up before the loop conducts.
+
+The DAC feeds 62 base units and the binary units of the code, each 0.62 uA from
+vbp, into M4's reference diode, one finger of M4, so I_D4 = 10 (62 + code) units.
+The sink's reference is one finger of M5 on ten times R5. I_D4 and I_sink thus
+come from the same vbp through PMOS mirrors, and their ratio, hence I_D4/I_D3, is
+a ratio of device sizes. It holds when the code is kept and the supply or the
+temperature moves, and the search ends near code 16 at every corner. What the
+trim corrects is mismatch: M4 against its reference finger and the DAC units.
+
+Trim path
+---------
+
+With TEST asserted the replicas compare a copy of I_D3 against a copy of 2 I_D4:
+
+- the I_D3 branch is a copy of M3 and R3s feeding copies of M4 and of the sink,
+  into five rppd units in parallel (R3);
+- the I_D4 branch is two copies of M4 under a 13/16 copy of M3, into four units
+  in parallel (R4).
+
+The copies of M3 hold the replica drains at a copy of fb, so the replicas carry
+the core's currents at the core's own drain voltages. The branches balance when
+2 I_D4 R4 = I_D3 R3, that is at I_D4/I_D3 = r0 = 0.4, set by the ratio of equal
+resistor units. PMOS switches between the loads and the copies of M3 open both
+branches with TEST low. The comparator (a five-transistor OTA, a mirror gain
+stage and a NOR gated by TEST) compares vr3 with vr4, the kit's flip-flop samples
+its decision, and the SAR logic sets one bit every 8 cycles of the 10 MHz tester
+clock.
+
+Budgets
+-------
+
+The sizing script (trimlna/sizing.py) prints every budget line at tt, ss_hot,
+ss_cold and ff_cold from the project's gm/ID tables. The main lines at tt and at
+the worst corner:
+
+==========================================  ========  =============  ===========
+Line                                        tt        worst          corner
+==========================================  ========  =============  ===========
+I_D1                                        7.7 mA    6.3 mA         ss_cold
+A = gm1 RL                                  4.4       4.4            all
+RL drop                                     0.43 V    0.45 V         ss_hot
+M1, M2 Vds - Vdsat                          105, 279  101, 131 mV    ss_hot
+fb at code 31                               0.56 V    0.42 V         ss_hot
+sink Vds - Vdsat at code 31                 271 mV    98 mV          ss_hot
+power                                       11.0 mW                  tt only
+NF estimate                                 3.8 dB    4.1 dB         ss_hot
+trim error, 3.2 sigma                       5.0 %                    tt
+==========================================  ========  =============  ===========
+
+Trim error. The search balances I4b = r0 (I4a + I5a) in the replicas, so the core
+ratio moves by -(e4b - r0 e4a) + (1 - r0) e5a, where e are the relative current
+errors of the copies against the core. The random terms add in quadrature at
+3.2 sigma, and half an LSB is added: M4 (39 by 0.5 um) against its two copies
+gives 1.2 % sigma, the copy of M4 in the I_D3 branch 0.5 %, the sink 0.3 % and
+the comparator offset (0.8 mV against 1.3 mV a code) 0.5 %. Core M4's own area is
+the largest term, and it cannot grow without loading the output.
+
+Tone level. The locked rows use -30 dBm a tone. IIP3 is also printed with
+-20 dBm tones, with the improvement and the IM3 slope beside it, because the
+cancellation leaves a small cubic term and the slope departs from 3.
+
+Ports
+-----
+
+========  ==========  ==========================================================
+Pin       Direction   Function
+========  ==========  ==========================================================
+rf_in     input       RF input at M1's gate bias, AC-coupled outside
+rf_out    output      RF output into 150 fF
+vdd, vss  supply      1.08 to 1.32 V
+vdd_sf    supply      M3's drain, tied to vdd on the supply ring
+vss_pf    supply      M4's source, tied to vss on the supply ring
+en_pf     input       high enables I_D4; TEST forces I_D4 on
+test      input       TEST mode: replicas, comparator and mux on, the search runs
+clk       input       tester clock, 10 MHz in TEST
+rst_n     input       logic reset, active low
+code0-4   input       code from the trim logic
+cmp       output      sampled comparator decision
+atest_sel input       atest carries vr4 when low, vr3 when high
+atest     output      test pad, open with TEST low
+========  ==========  ==========================================================
