@@ -8,7 +8,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings clean
 
 all: rtl tables cells layout
 
@@ -76,6 +76,15 @@ run: all
 	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 2>&1 | tee -a build/run.log; done
 	@echo; echo "Rows at typical (schematic):"; grep '^row ' build/run.log
 	@! grep -q 'not measured' build/run.log
+
+# each block's shortest bench at the crossings of supply, temperature and passives, outside CI;
+# a missed row is a result, a bench that gives no value fails
+CROSSING_BENCHES := ac sparam noise stability iip3 startup trim standby
+crossings: all
+	mkdir -p build
+	rm -f build/crossings.log
+	for bench in $(CROSSING_BENCHES); do signoff sim crossings/trimlna.toml $$bench 2>&1 | tee -a build/crossings.log; done
+	@! grep -q 'not measured' build/crossings.log
 
 clean:
 	rm -rf build spec

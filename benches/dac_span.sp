@@ -1,8 +1,8 @@
 TheTrimLNA I_D4 DAC span: supply current at code 31 over code 0
-* vbp from the bias cell's 8/1 um mirror device at its 64 uA, which the units copy at 1/112
+* vbp from the bias cell's 80/1 um loop mirror at its 115 uA a branch, which each unit copies at 1/210
 vbias bias 0 {vdd}
-iref vbp 0 64u
-xm_mirror vbp vbp bias bias sg13_lv_pmos w=8u l=1u ng=1
+iref vbp 0 115u
+xm_mirror vbp vbp bias bias sg13_lv_pmos w=80u l=1u ng=4
 
 * en_pf high, test low; each DAC has its own supply to read
 vzero supply_zero 0 {vdd}

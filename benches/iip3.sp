@@ -58,11 +58,15 @@ if slope > 0.5
   alterparam pin = $&pin_dbm
 end
 
-* I_D4 off
-alterparam enable=0
-reset
-tran 5p 53.333n 0 5p
-linearize v(rf_out)
-wrdata iip3_off.txt v(rf_out)
+* I_D4 off; a held code bears only on the figure with I_D4 on
+if held < 0.5
+  let off_record = 1
+  print off_record
+  alterparam enable=0
+  reset
+  tran 5p 53.333n 0 5p
+  linearize v(rf_out)
+  wrdata iip3_off.txt v(rf_out)
+end
 .endc
 .end

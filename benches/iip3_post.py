@@ -15,11 +15,11 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from trimlna import measure  # noqa: E402
 
-LEVEL = re.compile(r"^(pin_dbm|pin_low_dbm) = (\S+)\s*$", re.M)
+LEVEL = re.compile(r"^(pin_dbm|pin_low_dbm|off_record) = (\S+)\s*$", re.M)
 
 
 def logged_levels(path):
-    """Tone levels that the deck printed, by name; each may appear at most once."""
+    """Tone levels and record flags that the deck printed, by name; each may appear at most once."""
     text = Path(path).read_text()
     levels = {}
     for name, value in LEVEL.findall(text):
@@ -39,7 +39,7 @@ def record(folder, name, args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--on", required=True, help="wrdata file with the linearizer on")
-    parser.add_argument("--off", help="wrdata file with the linearizer off")
+    parser.add_argument("--off", help="wrdata file with the linearizer off, read when the deck printed off_record")
     parser.add_argument("--low", help="wrdata file with the linearizer on, tones at pin_low_dbm")
     parser.add_argument("--pin-dbm", type=float,
                         help="available power per tone; read from the deck's log when absent")
@@ -52,18 +52,22 @@ def main():
 
     try:
         folder = measure.run_folder(args.dir)
-        levels = logged_levels(folder / args.log) if args.pin_dbm is None or args.low else {}
-        pin = args.pin_dbm if args.pin_dbm is not None else levels.get("pin_dbm")
+
+        # with --pin-dbm the records are named on the command line; otherwise the
+        # deck's log says which records it made
+        explicit = args.pin_dbm is not None
+        levels = {} if explicit and not args.low else logged_levels(folder / args.log)
+        pin = args.pin_dbm if explicit else levels.get("pin_dbm")
         if pin is None:
             raise ValueError(f"no --pin-dbm and no pin_dbm line in {folder / args.log}")
 
         on = record(folder, args.on, args)
-        print(f"iip3_dbm = {measure.iip3_dbm(*on, pin, periods=args.periods):.4f}")
-        if args.off:
-            off = measure.iip3_dbm(*record(folder, args.off, args), pin, periods=args.periods)
-            print(f"iip3_off_dbm = {off:.4f}")
-            print(f"improvement_db = {measure.iip3_dbm(*on, pin, periods=args.periods) - off:.4f}")
-        # the low-level record exists only for runs whose deck printed pin_low_dbm
+        on_dbm = measure.iip3_dbm(*on, pin, periods=args.periods)
+        print(f"iip3_dbm = {on_dbm:.4f}")
+        if args.off and (explicit or "off_record" in levels):
+            off_dbm = measure.iip3_dbm(*record(folder, args.off, args), pin, periods=args.periods)
+            print(f"iip3_off_dbm = {off_dbm:.4f}")
+            print(f"improvement_db = {on_dbm - off_dbm:.4f}")
         if args.low and "pin_low_dbm" in levels:
             low = record(folder, args.low, args)
             slope = measure.im3_slope(on, low, pin, levels["pin_low_dbm"], periods=args.periods)

@@ -12,7 +12,7 @@ cblock rf_block rf_in 1n
 .include $ROOT/benches/include/sar.inc
 
 .save v(done) v(test) v(code0) v(code1) v(code2) v(code3) v(code4) xdut:vdd_sf#branch xdut:vss_pf#branch
-.tran 1n 8u 0 1n
+.tran 1n 8u 0 2n
 
 * core ratio at the reset code, and after the search while test still forces I_D4 on
 .meas tran sf_untrimmed avg xdut:vdd_sf#branch from=0.7u to=0.95u

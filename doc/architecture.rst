@@ -47,8 +47,10 @@ second-order current cancels that of M3 when
 
 The fundamental feedback stays negative as long as g3 (1 + A) > gm4 A, which
 needs M4's gm'/gm to be well above M3's. M3 therefore runs at gm/ID near 7 with
-R3s, while M4 runs at gm/ID near 10. KCL at fb gives I_D3 = I_D4 + I_sink, so
-I_D3 > I_D4 at every code.
+R3s, while M4 runs at gm/ID near 9. KCL at fb gives I_D3 = I_D4 + I_sink, so
+I_D3 > I_D4 at every code. The design value of I_D4/I_D3 is r0 = 0.45: at lower
+ratios the cancellation is incomplete at every corner, at higher ones the
+positive feedback lowers the input conductance and S11 at 3 GHz suffers.
 
 M4 takes its gate from the output itself (k = 1). A tap of the load, as first
 planned, lowers the swing at M4's gate by k and asks for 1/k^2 more gm4', which
@@ -57,8 +59,8 @@ cancellation. A shorted output still silences M4.
 
 M3's gate is tied to vdd through Rg3, so fb = vdd - Vgs3 - I_D3 R3s. It moves
 with the supply, but no current does: the sink M5 and M4 are both current
-sources from the bias, and I_D3 is their sum. At 1.08 V and 85 C, fb stays near
-0.4 V, which leaves M4 and the degenerated sink their saturation margin.
+sources from the bias, and I_D3 is their sum. At 1.08 V, fb stays near 0.36 V
+at code 31, which leaves M4 and the degenerated sink their saturation margin.
 
 rf_in is M1's gate at the bias vb1, reached through Rb. The source is AC-coupled
 outside the IP, as on a tester's bias tee. Benches model it as a 50-ohm port
@@ -70,8 +72,8 @@ Bias
 Every current of the core derives from one constant-gm loop whose two devices
 are single fingers of M1 at L = 0.13 um, cascoded by fingers of M2 so that they
 sit at M1's drain voltage x. The loop sets the unit's gm near 1/R_ref, with R_ref
-an rppd resistor like RL, so gm1 RL = 74 gm_unit RL holds within about 8 % over
-process, supply and temperature. A loop of long devices, as in the first cut,
+an rppd resistor like RL, so gm1 RL = 74 gm_unit RL holds within about 3 % over
+the four corners (the sizing script prints 4.75 to 4.90). A loop of long devices, as in the first cut,
 let I_D1 swing from 5.5 to 10.3 mA, because M1 at L = 0.13 um does not follow the
 long devices' gm.
 
@@ -81,8 +83,8 @@ Output    Made from                                              Current at tt
 vbp       PMOS diode of the loop                                 115 uA a branch
 vbc       quarter-current diode at M2's density on 10.8 kohm     29 uA
 vb1       cascoded two-finger copy of M1 and M2                  230 uA
-vb5       one finger of the sink on ten times R5                 73 uA
-vb4       I_D4 DAC into one finger of M4                         49 uA at code 16
+vb5       one finger of the sink on ten times R5                 75 uA
+vb4       I_D4 DAC into one finger of M4                         61 uA at code 16
 ibias     comparator tail reference, off with TEST low           10 uA in TEST
 ========  =====================================================  ==================
 
@@ -90,8 +92,9 @@ The start-up pulls vbp down while vbc is low. It senses vbc and not the loop's
 gate node vbn, because vbn floats high with the cascodes off and would release
 the start-up before the loop conducts.
 
-The DAC feeds 62 base units and the binary units of the code, each 0.62 uA from
+The DAC feeds 62 base units and the binary units of the code, each 0.78 uA from
 vbp, into M4's reference diode, one finger of M4, so I_D4 = 10 (62 + code) units.
+Codes 0 and 31 give I_D4/I_D3 of 0.40 and 0.50.
 The sink's reference is one finger of M5 on ten times R5. I_D4 and I_sink thus
 come from the same vbp through PMOS mirrors, and their ratio, hence I_D4/I_D3, is
 a ratio of device sizes. It holds when the code is kept and the supply or the
@@ -104,14 +107,15 @@ Trim path
 With TEST asserted the replicas compare a copy of I_D3 against a copy of 2 I_D4:
 
 - the I_D3 branch is a copy of M3 and R3s feeding copies of M4 and of the sink,
-  into five rppd units in parallel (R3);
-- the I_D4 branch is two copies of M4 under a 13/16 copy of M3, into four units
+  into ten rppd units in parallel (R3);
+- the I_D4 branch is two copies of M4 under a 14/16 copy of M3, into nine units
   in parallel (R4).
 
 The copies of M3 hold the replica drains at a copy of fb, so the replicas carry
 the core's currents at the core's own drain voltages. The branches balance when
-2 I_D4 R4 = I_D3 R3, that is at I_D4/I_D3 = r0 = 0.4, set by the ratio of equal
-resistor units. PMOS switches between the loads and the copies of M3 open both
+2 I_D4 R4 = I_D3 R3, that is at I_D4/I_D3 = r0 = 0.45, set by the ratio of equal
+resistor units. Each branch drops 0.25 V, which gives 1.35 mV at the comparator
+for one code. PMOS switches between the loads and the copies of M3 open both
 branches with TEST low. The comparator (a five-transistor OTA, a mirror gain
 stage and a NOR gated by TEST) compares vr3 with vr4, the kit's flip-flop samples
 its decision, and the SAR logic sets one bit every 8 cycles of the 10 MHz tester
@@ -127,23 +131,28 @@ the worst corner:
 ==========================================  ========  =============  ===========
 Line                                        tt        worst          corner
 ==========================================  ========  =============  ===========
-I_D1                                        7.7 mA    6.3 mA         ss_cold
-A = gm1 RL                                  4.4       4.4            all
-RL drop                                     0.43 V    0.45 V         ss_hot
-M1, M2 Vds - Vdsat                          105, 279  101, 131 mV    ss_hot
-fb at code 31                               0.56 V    0.42 V         ss_hot
-sink Vds - Vdsat at code 31                 271 mV    98 mV          ss_hot
+I_D1                                        7.7 mA    6.2 mA         ss_cold
+A = gm1 RL                                  4.81      4.75           ss_hot
+RL drop                                     0.47 V    0.49 V         ss_hot
+M1, M2 Vds - Vdsat                          103, 247  98, 97 mV      ss_hot
+fb at code 31                               0.49 V    0.35 V         ss_cold
+M4 Vds - Vdsat at code 31                   288 mV    122 mV         ss_hot
+sink Vds - Vdsat at code 31                 283 mV    120 mV         ss_hot
 power                                       11.0 mW                  tt only
-NF estimate                                 3.8 dB    4.1 dB         ss_hot
-trim error, 3.2 sigma                       5.0 %                    tt
+NF estimate                                 4.1 dB    4.3 dB         ss_hot
+trim error, 3.2 sigma                       4.9 %                    tt
 ==========================================  ========  =============  ===========
+
+The sizing script solves the bias loop on the tables and reads its unit current
+about 10 % below the transistor operating point (104 against 115 uA at tt), so
+its currents are a little low throughout. The benches are the figures.
 
 Trim error. The search balances I4b = r0 (I4a + I5a) in the replicas, so the core
 ratio moves by -(e4b - r0 e4a) + (1 - r0) e5a, where e are the relative current
 errors of the copies against the core. The random terms add in quadrature at
 3.2 sigma, and half an LSB is added: M4 (39 by 0.5 um) against its two copies
-gives 1.2 % sigma, the copy of M4 in the I_D3 branch 0.5 %, the sink 0.3 % and
-the comparator offset (0.8 mV against 1.3 mV a code) 0.5 %. Core M4's own area is
+gives 1.15 % sigma, the copy of M4 in the I_D3 branch 0.6 %, the sink 0.4 % and
+the comparator offset (0.8 mV against 1.35 mV a code) 0.44 %. Core M4's own area is
 the largest term, and it cannot grow without loading the output.
 
 Tone level. The locked rows use -30 dBm a tone. IIP3 is also printed with

@@ -126,3 +126,89 @@ left these rows open. None is mended yet, and each stays on the pending list.
   replicas need more area or a larger scale.
 - With the code held from a 1.2 V and 27 C search, I_D4/I_D3 moves by up to 11.5 %
   at the supply and temperature extremes, because fb follows vdd - Vgs3.
+
+Corner re-balance
+-----------------
+
+The entries below were met while the core, bias and trim path were re-balanced
+for 1.08 V. Figures are schematic-view results of `signoff sim` runs of the bench
+named, unless stated otherwise.
+
+Rows missed at the corners, mended
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows left open by the first sign-off run were mended by the new bias and
+trim path (TheTrimLNA architecture page, Bias and Trim path):
+
+- Gain at ss_hot and ss_cold. M1 is now biased by a constant-gm loop of its own
+  fingers, so gm1 RL stays within 3 % over the corners, and M3's gate capacitance
+  at the output fell from about 190 to 75 fF with L = 0.22 um. The ac bench gives
+  10.55 to 12.11 dB over the four corners.
+- NF. M3 and M4 now run at lower gm (5 to 7 mS each instead of 7 and 8.6 mS),
+  because M4 takes the whole output swing and M3 is linearised by a 29.5-ohm
+  source resistor. The noise bench gives 3.45 to 4.20 dB.
+- IIP3 improvement. The trimmed ratio is r0 = 0.45 and the bias makes the
+  cancellation hold at every corner; the iip3 bench gives 6.33 to 7.08 dB.
+- Held ratio. I_D4 and the sink now come from the same reference, and fb no
+  longer sets a current; the held_ratio bench gives 1.7 % at worst against 11.5 %.
+
+Bias loop that never started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up bench of the cascoded constant-gm loop ended with the supply
+current at 1 uA after both ramps (tt). The start-up sensed the loop's gate node
+vbn. With the cascode gate vbc still low, vbn floats high, the sense device
+releases the kick, and nothing conducts. The start-up now senses vbc, which rises
+only while the loop carries current. The startup bench then gives 6.5 to 9.0 us.
+
+Rollett K below 1 near 25 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rb at 1.5 kohm for a lower noise share, the stability bench gave K = 0.91 at
+25 MHz, code 0, tt. At that frequency Cfb (700 ohm) isolates the feedback from the
+input, which then looks into Rb alone while the gain is still 12 dB. Rb of 1 kohm
+gave 1.06, and 700 ohm gives 1.25 at worst over the corners (ss_hot, code 0), for
+0.03 more noise share.
+
+gm/ID tables frozen at one point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the tables gained a finger-width axis, every column of the sweep held the
+value of the last DC point. ngspice had refused the save line of 1,440 vectors
+("save: too many args") and the sweep ran without it. The saves are now split
+into lines of 200 vectors, and the generator fails on that message.
+
+Narrow fingers
+~~~~~~~~~~~~~~
+
+At L = 0.13 um the kit's models give a 1 um finger 0.59 times the current per um
+of a 10 um finger at the same bias (an operating point of both at tt). Tables of
+5 um fingers misread M3 (1.8 um fingers) by tens of percent. The tables now have
+a finger-width axis of 1, 2, 5 and 10 um, and every replica in the bias and trim
+path is a whole finger of the device that it copies.
+
+Replica follower in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first replica cell the I_D4 branch's copy of fb sat at 0.19 V against
+0.52 V in the core (operating point, code 16, TEST high, tt). The load dropped
+0.3 V and a 20 um PMOS switch another 0.13 V, which left the follower copy in
+triode. The loads now drop 0.25 V, the switches are 100 um wide, and the copies
+of fb agree with fb within 20 mV.
+
+Search that lost its vectors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The IIP3 bench reads its tone level and flags with an operating point before the
+code search. After that operating point the search's vectors lived in its plot
+and vanished at the next one ("&found: no such variable"). The bench now moves
+them to the constant plot before the search.
+
+Cancellation short at r0 = 0.4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With r0 = 0.4 and I_D3 = 1.2 mA the iip3 bench gave 5.4 dB of improvement at tt,
+and IIP3 rose with the code at all four corners (a fixed-code sweep, codes 4 to
+28). The exploration harness, an ideal-current copy of the bias, had read 6.1 dB
+there. The design value is now r0 = 0.45 with I_D3 = 1.3 mA, which moves the
+cancellation closer to its peak while S11 at 3 GHz stays below -8.6 dB.

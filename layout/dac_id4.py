@@ -15,12 +15,14 @@ from trimlna import gen_dac  # noqa: E402
 from wiring import Box, Drawing, boxes_of, write  # noqa: E402
 
 # Unit sizes, counts and the logic all come from the generator's netlist.
-UNITS_PER_ROW = 6
+UNITS_PER_ROW = 8
 PORTS = ["vdd", "vss", "vbp", "vb4", "code0", "code1", "code2", "code3", "code4", "en_pf", "test"]
 
 TRACK_PITCH = 0.62
 LINE_PITCH = 1.0
 GROUP_LINE_OFFSET = 1.4
+SWITCH_GAP = 0.21
+MIDDLE_TIE_GAP = 1.6
 
 
 class Device:
@@ -116,6 +118,42 @@ class Row:
         self.pins.append((device.gate, pad_x, pad.y1))
         return pad_x + 0.16
 
+    def reference_array(self, device, x):
+        """The diode as the middle finger of three; the outer fingers are dummies shorted to vb4 and to vss."""
+        d = self.drawing
+        name = self.devices.want(device.kind, w=micron(3 * device.w), l=micron(device.l), ng="3")
+        cell = self.devices[name]
+        d.place(cell, x, self.y)
+        activ = max(boxes_of(cell, "Activ", (x, self.y)), key=area)
+        gates = sorted({(box.x0, box.x1) for box in boxes_of(cell, "GatPoly", (x, self.y))})
+        columns = [(x0 + x1) / 2 for x0, x1 in sorted({(box.x0, box.x1) for box in boxes_of(cell, "Metal1", (x, self.y))
+                                                      if box.y0 >= activ.y0 - 1e-6})]
+        top, bottom = activ.y1, activ.y0
+
+        # drain side: dummy and diode gates joined above the strip, down to both drain columns
+        d.rect("GatPoly", Box(gates[0][0], top + 0.18, gates[1][1], top + 0.62))
+        d.poly_contact(Box(gates[0][0], top + 0.22, gates[1][1], top + 0.62))
+        d.rect("Metal1", Box(columns[0] - 0.08, top + 0.22, gates[1][1], top + 0.62))
+        for centre in columns[:2]:
+            d.rect("Metal1", Box(centre - 0.08, top, centre + 0.08, top + 0.3))
+
+        # source side: the other dummy's gate and both its columns on one Metal1 bar below the strip
+        gate = gates[2]
+        centre = (gate[0] + gate[1]) / 2
+        d.rect("GatPoly", Box(gate[0], bottom - 0.95, gate[1], bottom - 0.18))
+        d.poly_contact(Box(centre - 0.16, bottom - 0.95, centre + 0.16, bottom - 0.55))
+        d.rect("Metal1", Box(columns[2] - 0.08, bottom - 0.95, columns[3] + 0.08, bottom - 0.55))
+        for centre in columns[2:]:
+            d.rect("Metal1", Box(centre - 0.08, bottom - 0.95, centre + 0.08, bottom))
+
+        for centre, net in ((columns[1], device.drain), (columns[3], device.source)):
+            d.rect("Metal1", Box(centre - 0.145, bottom, centre + 0.145, top))
+            via = Box(centre - 0.145, bottom, centre + 0.145, bottom + 0.5)
+            d.cuts("Via1", via, 0.19, 0.22, 0.29, 0.04)
+            d.rect("Metal2", via)
+            self.pins.append((net, centre, via.y1))
+        return activ.x1
+
     def tie(self, kind, net, x):
         name = self.devices.want(kind, w="1u", l="1u")
         cell = self.devices[name]
@@ -172,8 +210,8 @@ def main():
         groups[group] += 1
         gate_of[group] = switch.gate
     unit, switch = next(iter(sources.values())), next(iter(switches.values()))
-    if unit.w != switch.w or unit.ng != 1 or switch.ng != 1:
-        sys.exit("a unit source and its switch share one active strip, so both need one finger of the same width")
+    if unit.ng != 1 or switch.ng != 1 or switch.w > unit.w:
+        sys.exit("a tile holds a one-finger unit source and a one-finger switch no wider than the source")
 
     devices = Devices(args.work)
     source_cell = devices[devices.want("pmos", w=micron(unit.w), l=micron(unit.l), ng="1")]
@@ -181,11 +219,13 @@ def main():
     d = Drawing("dac_id4")
 
     # unit array: tiles in pairs that share their vdd junction; pairs meet at two separate vb4 columns
+    # The switch is narrower than the unit, so it stands on its own strip beside the unit's drain,
+    # bottom edges aligned, and a Metal1 bridge joins the two.
     source_length = max(boxes_of(source_cell, "Activ"), key=area).width
     switch_length = max(boxes_of(switch_cell, "Activ"), key=area).width
-    tile = source_length + switch_length - 0.30
+    tile = switch_length + SWITCH_GAP + source_length
     pair_pitch = 2 * tile - 0.30 + 0.21
-    width = unit.w
+    width, switch_width = unit.w, switch.w
     # gate pads 0.6 um above and below each strip, 0.25 um apart from the next row's
     row_pitch = width + 1.45
     columns = UNITS_PER_ROW
@@ -219,15 +259,20 @@ def main():
             offset = GROUP_LINE_OFFSET + index * LINE_PITCH
             line_x[j, group] = tile_x(j) + offset if j % 2 == 0 else tile_x(j) + tile - offset
 
+    # an n-well tie across the middle of the array keeps every unit within LU.a's 20 um of a tie
     lowest = {}
     array_rows = rows + 2
-    row_y = [y0 + r * row_pitch for r in range(array_rows)]
+    middle_row = array_rows // 2
+    row_y = [y0 + r * row_pitch + (MIDDLE_TIE_GAP if r >= middle_row else 0.0) for r in range(array_rows)]
     for r, y in enumerate(row_y):
         dummy_row = r in (0, array_rows - 1)
         for j in range(tiles):
             tx = tile_x(j)
             even = j % 2 == 0
-            switch_x, source_x = (tx, tx + switch_length - 0.30) if even else (tx + source_length - 0.30, tx)
+            if even:
+                switch_x, source_x = tx, tx + switch_length + SWITCH_GAP
+            else:
+                switch_x, source_x = tx + source_length + SWITCH_GAP, tx
             d.place(switch_cell, switch_x, y)
             d.place(source_cell, source_x, y)
             switch_gate = boxes_of(switch_cell, "GatPoly", (switch_x, y))[0]
@@ -236,14 +281,19 @@ def main():
             half = min(0.5, source_gate.width / 2)
             source_pad = d.poly_contact(Box(source_gate.cx - half, y + width + 0.20, source_gate.cx + half, y + width + 0.60))
             d.rect("GatPoly", Box(source_gate.cx - half, y + width + 0.10, source_gate.cx + half, y + width + 0.25))
+
+            # s node: Metal1 bridge from the switch's source column to the unit's drain column
+            switch_source = switch_x + switch_length - 0.15 if even else switch_x + 0.15
+            source_drain = source_x + 0.15 if even else source_x + source_length - 0.15
+            low, high = sorted((switch_source, source_drain))
+            d.rect("Metal1", Box(low - 0.08, y, high + 0.08, y + switch_width))
             if group is None:
-                # dummy: poly joins both gates under the strip, Metal1 ties gates and columns to vdd
+                # dummy: poly joins both gates under the strips, Metal1 ties gates and columns to vdd
                 low, high = sorted((switch_gate.cx, source_gate.cx))
                 d.rect("GatPoly", Box(low - 0.065, y - 0.58, high + 0.065, y - 0.15))
                 d.rect("Metal1", Box(tx + 0.07, y + width + 0.20, tx + tile - 0.07, y + width + 0.60))
-                inner = tx + (switch_length if even else source_length) - 0.15
-                for centre in (tx + 0.15, inner, tx + tile - 0.15):
-                    d.rect("Metal1", Box(centre - 0.08, y + width - 0.05, centre + 0.08, y + width + 0.25))
+                for centre in (vb4_column(j), source_drain, tx + tile - 0.15 if even else tx + 0.15):
+                    d.rect("Metal1", Box(centre - 0.08, y, centre + 0.08, y + width + 0.25))
                 continue
             d.cuts("Via1", source_pad, 0.19, 0.22, 0.29, 0.05)
             d.rect("GatPoly", Box(switch_gate.x0, y - 0.25, switch_gate.x1, y - 0.15))
@@ -253,13 +303,12 @@ def main():
             d.rect("Metal2", Box(min(pad.x0, target - 0.15), pad.y0, max(pad.x1, target + 0.15), pad.y1))
             d.stack("Metal2", "Metal4", Box(target - 0.22, pad.y0, target + 0.22, pad.y1))
             lowest[j, group] = pad.y0
-            inner = tx + (switch_length if even else source_length) - 0.15
-            d.rect("Metal1", Box(inner - 0.1, y, inner + 0.1, y + width))
+
             # vb4 column: Via1, then Metal2 to the line between the pairs
             column = vb4_column(j)
             middle = vb4_line(j // 2 if j % 2 else j // 2 - 1)
-            d.rect("Metal1", Box(column - 0.145, y, column + 0.145, y + width))
-            landing = Box(column - 0.145, y + width / 2 - 0.145, column + 0.145, y + width / 2 + 0.145)
+            d.rect("Metal1", Box(column - 0.145, y, column + 0.145, y + switch_width))
+            landing = Box(column - 0.145, y + switch_width / 2 - 0.145, column + 0.145, y + switch_width / 2 + 0.145)
             d.cuts("Via1", landing, 0.19, 0.22, 0.29, 0.04)
             d.rect("Metal2", Box(min(column, middle) - 0.15, landing.y0, max(column, middle) + 0.15, landing.y0 + 0.30))
             d.via("Metal2", Box(middle - 0.15, landing.y0, middle + 0.15, landing.y0 + 0.30))
@@ -286,8 +335,12 @@ def main():
     tie_name = devices.want("ntap1", w=micron(right - x0), l="1u")
     for tie_y in (top_tie_y, bottom_tie_y):
         d.place(devices[tie_name], x0, tie_y)
+    middle_tie_y = row_y[middle_row] - 0.58 - 0.4 - 1.0
+    d.place(devices[tie_name], x0, middle_tie_y)
     top_tie = Box(x0, top_tie_y, right, top_tie_y + 1.0)
     bottom_tie = Box(x0, bottom_tie_y, right, bottom_tie_y + 1.0)
+    middle_tie = Box(x0, middle_tie_y, right, middle_tie_y + 1.0)
+    d.rect("Metal1", Box(middle_tie.x0 + 0.1, middle_tie.y0 + 0.03, middle_tie.x1 - 0.1, middle_tie.y1 - 0.03))
     d.stack("Metal1", "Metal3", Box(top_tie.x0 + 0.1, top_tie.y0 + 0.03, top_tie.x1 - 0.1, top_tie.y1 - 0.03))
     vdd_bus = d.rect("Metal3", Box(x0, top_tie.y0 + 0.03, right, top_tie.y1 + 1.2))
     d.label("Metal3", "vdd", vdd_bus.cx, vdd_bus.y1 - 0.5)
@@ -299,6 +352,7 @@ def main():
         centre = vdd_junction(pair)
         d.rect("Metal3", Box(centre - 0.15, bottom_tie.y0 + 0.03, centre + 0.15, vdd_bus.y1))
         d.via("Metal2", Box(centre - 0.15, bottom_tie.y0 + 0.03, centre + 0.15, bottom_tie.y1 - 0.03))
+        d.stack("Metal1", "Metal3", Box(centre - 0.15, middle_tie.y0 + 0.03, centre + 0.15, middle_tie.y1 - 0.03))
     for pair in range(tiles // 2 - 1):
         centre = vb4_line(pair)
         d.rect("Metal3", Box(centre - 0.15, vb4_bus.y0, centre + 0.15, unit_rows[-1] + width))
@@ -328,13 +382,14 @@ def main():
 
     # the reference diode sits on the array's axis, with the n-type logic to its left and the p-type to its right
     ties = 1 + len(nmos) // 8
-    x = centre_x - (reference.l + 0.68) / 2 - sum(advance(device) for device in nmos) - 1.8 * ties
+    reference_length = reference.l + 0.68 + 2 * (reference.l + 0.38)
+    x = centre_x - reference_length / 2 - sum(advance(device) for device in nmos) - 1.8 * ties
     x = row.tie("ptap1", "vss", x) + 0.8
     for index, device in enumerate(nmos):
         x = row.transistor(device, x) + 0.7
         if index % 8 == 7:
             x = row.tie("ptap1", "vss", x) + 0.8
-    x = row.transistor(reference, x) + 0.8
+    x = row.reference_array(reference, x) + 0.8
     x = row.tie("ptap1", "vss", x) + 2.0
     well_start = x
     x = row.tie("ntap1", "vdd", x + 0.3) + 0.8

@@ -15,32 +15,47 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Device sizes, as in cells/lna_core.spice (um)
 SIZES = {
-    "xm_input": {"w": 280, "l": 0.13, "ng": 28},
-    "xm_cascode": {"w": 280, "l": 0.13, "ng": 28},
-    "xm_follower": {"w": 10, "l": 0.13, "ng": 2},
-    "xm_pf": {"w": 60, "l": 0.5, "ng": 6},
-    "xr_bias": {"w": 2, "l": 3.6},
-    "xr_load_top": {"w": 40, "l": 5.5},
-    "xr_load_bottom": {"w": 40, "l": 1.65},
-    "xr_sink": {"w": 4, "l": 5.1},
+    "xm_input": {"w": 370, "l": 0.13, "ng": 74},
+    "xm_cascode": {"w": 360, "l": 0.13, "ng": 72},
+    "xm_follower": {"w": 28.8, "l": 0.22, "ng": 16},
+    "xm_sink": {"w": 100, "l": 0.5, "ng": 10},
+    "xm_pf": {"w": 39, "l": 0.5, "ng": 10},
+    "xr_bias": {"w": 1, "l": 2.438},
+    "xr_load": {"w": 40, "l": 9.101},
+    "xr_follower_source": {"w": 12, "l": 1.093},
+    "xr_sink": {"w": 4, "l": 1.271},
     "xr_follower_gate": {"w": 0.5, "l": 30},
     "xr_pf_gate": {"w": 0.5, "l": 30},
-    "xc_bias_bypass": {"w": 36, "l": 36},
-    "xc_cascode_bypass": {"w": 36, "l": 36},
-    "xc_follower": {"w": 36, "l": 36},
-    "xc_feedback": {"w": 77, "l": 77},
-    "xc_pf": {"w": 36, "l": 36},
+    "xc_bias_bypass": {"w": 36.51, "l": 36.51},
+    "xc_cascode_bypass": {"w": 36.51, "l": 36.51},
+    "xc_sink_bypass": {"w": 36.51, "l": 36.51},
+    "xc_follower": {"w": 36.51, "l": 36.51},
+    "xc_pf": {"w": 36.51, "l": 36.51},
+    "xc_feedback": {"w": 77.46, "l": 77.46},
+}
+
+# MIM plates as drawn: (top plate, bottom plate); the netlist gives the top plate first
+PLATES = {
+    "xc_feedback": ("in", "fb"),
+    "xc_follower": ("out", "g3"),
+    "xc_pf": ("out", "g4"),
+    "xc_bias_bypass": ("vb1", "vss"),
+    "xc_cascode_bypass": ("vbc", "vss"),
+    "xc_sink_bypass": ("vb5", "vss"),
 }
 FOLLOWER_GATE_TIE = "vdd"
-PORTS = ["in", "out", "vdd", "vss", "vdd_sf", "vss_pf", "vb1", "vbc", "vb4"]
+PORTS = ["in", "out", "vdd", "vss", "vdd_sf", "vss_pf", "vb1", "vbc", "vb4", "vb5"]
 
 # MIM.g allows 5625 um2 a device; a larger capacitor is drawn as equal parts in parallel
 MIM_PART_LIMIT = 5000
 GAP = 2.0
+CAP_PITCH = 43.0
+STRAP_PITCH = 4.0
+TRACK_PITCH = 1.6
 
 
 def check_schematic(path):
-    """Stop when the table above and the netlist disagree, since LVS would only fail later."""
+    """Stop when the tables above and the netlist disagree, since LVS would only fail later."""
     text = path.read_text()
     ports = re.search(r"^\.subckt\s+lna_core\s+(.*)$", text, re.M | re.I)
     problems = []
@@ -56,11 +71,19 @@ def check_schematic(path):
             given = float(values.get(key, "1").rstrip("u"))
             if not math.isclose(given, value, rel_tol=1e-6):
                 problems.append(f"{name} {key} is {values.get(key)} in the netlist, {value} here")
+    for name, plates in PLATES.items():
+        line = re.search(rf"^{name}\s+(\S+)\s+(\S+)", text, re.M)
+        if line and (line[1], line[2]) != plates:
+            problems.append(f"{name} has its plates on {line[1]} (top) and {line[2]}, the script draws {plates}")
     tie = re.search(r"^xr_follower_gate\s+\S+\s+(\S+)", text, re.M)
     if tie and tie[1] != FOLLOWER_GATE_TIE:
         problems.append(f"Rg3 ends on {tie[1]}, the script ties it to {FOLLOWER_GATE_TIE}")
     if problems:
         sys.exit(f"{path} and layout/lna_core.py disagree:\n  " + "\n  ".join(problems))
+
+
+def on_grid(length):
+    return round(round(length / 0.005) * 0.005, 3)
 
 
 def area(box):
@@ -102,6 +125,36 @@ class Mos:
         """Metal1 of 0.29 um on every column, so that Via1 lands on it."""
         for column in self.columns:
             drawing.rect("Metal1", Box(column.cx - 0.145, self.activ.y0, column.cx + 0.145, self.activ.y1))
+
+    def gate_pad(self, drawing, side, end):
+        """Gate bar across every gate, run 1.2 um past the active area at one end into a Via1 pad; returns the pad."""
+        if side == "bottom":
+            edge = self.activ.y0
+            poly, contact = Box(0, edge - 0.62, 0, edge - 0.18), (edge - 0.62, edge - 0.22)
+        else:
+            edge = self.activ.y1
+            poly, contact = Box(0, edge + 0.18, 0, edge + 0.62), (edge + 0.22, edge + 0.62)
+        x0, x1 = self.gates[0].x0, self.gates[-1].x1
+        if end == "left":
+            x0, pad = self.activ.x0 - 1.2, Box(self.activ.x0 - 1.2, contact[0], self.activ.x0 - 0.35, contact[1])
+        else:
+            x1, pad = self.activ.x1 + 1.2, Box(self.activ.x1 + 0.35, contact[0], self.activ.x1 + 1.2, contact[1])
+        drawing.rect("GatPoly", Box(x0, poly.y0, x1, poly.y1))
+        drawing.poly_contact(Box(x0, contact[0], x1, contact[1]))
+        drawing.cuts("Via1", pad, 0.19, 0.22, 0.29, 0.05)
+        return drawing.rect("Metal2", pad)
+
+    def straps(self, drawing, columns, half, reach):
+        """Metal2 straps on the given columns: Via1 over one half of the active area, Metal2 from there to y = reach."""
+        for column in columns:
+            if half == "lower":
+                cuts = Box(column.cx - 0.145, self.activ.y0 + 0.1, column.cx + 0.145, self.activ.cy - 0.1)
+                strap = Box(cuts.x0, reach, cuts.x1, cuts.y1)
+            else:
+                cuts = Box(column.cx - 0.145, self.activ.cy + 0.1, column.cx + 0.145, self.activ.y1 - 0.1)
+                strap = Box(cuts.x0, cuts.y0, cuts.x1, reach)
+            drawing.cuts("Via1", cuts, 0.19, 0.22, 0.29, 0.04)
+            drawing.rect("Metal2", strap)
 
     def stripe(self, drawing, columns, y0, y1, x0=None, x1=None):
         """Metal2 across the device from y0 to y1, joined by Via1 to the given columns."""
@@ -159,22 +212,32 @@ def capacitor_parts(size):
     return count, size["w"], round(size["l"] / count, 2)
 
 
-def top_plate_tap(drawing, capacitor, y0):
-    """TopMetal1 from the top plate out to the left, past the bottom plate, down to Metal4; returns the island."""
-    height = 3.4
-    island = Box(capacitor.bottom.x0 - 0.8 - height, y0, capacitor.bottom.x0 - 0.8, y0 + height)
-    drawing.rect("TopMetal1", Box(island.x0, y0, capacitor.top.x0 + 1.0, y0 + height))
+ISLAND = 3.4
+
+
+def top_plate_tap(drawing, capacitor, side, position):
+    """TopMetal1 from the top plate out past the bottom plate, on the left or below, down to Metal4; returns the island."""
+    bottom, top = capacitor.bottom, capacitor.top
+    if side == "left":
+        island = Box(bottom.x0 - 0.8 - ISLAND, position, bottom.x0 - 0.8, position + ISLAND)
+        drawing.rect("TopMetal1", Box(island.x0, island.y0, top.x0 + 1.0, island.y1))
+    else:
+        island = Box(position, bottom.y0 - 0.8 - ISLAND, position + ISLAND, bottom.y0 - 0.8)
+        drawing.rect("TopMetal1", Box(island.x0, island.y0, island.x1, top.y0 + 1.0))
     drawing.via("Metal5", island)
     drawing.via("Metal4", island)
     return island
 
 
-def bottom_plate_tab(drawing, capacitor, y0):
-    """Metal5 tab out of the bottom plate to the left, with Via4 down to Metal4; returns its pad."""
-    height = 3.4
-    tab = Box(capacitor.bottom.x0 - 4.2, y0, capacitor.bottom.x0 + 0.4, y0 + height)
-    pad = Box(tab.x0, y0, capacitor.bottom.x0 - 0.4, tab.y1)
-    drawing.rect("Metal5", tab)
+def bottom_plate_tab(drawing, capacitor, side, position):
+    """Metal5 tab out of the bottom plate, to the right or below, with Via4 down to Metal4; returns its pad."""
+    bottom = capacitor.bottom
+    if side == "right":
+        drawing.rect("Metal5", Box(bottom.x1 - 0.4, position, bottom.x1 + 4.2, position + ISLAND))
+        pad = Box(bottom.x1 + 0.4, position, bottom.x1 + 4.2, position + ISLAND)
+    else:
+        drawing.rect("Metal5", Box(position, bottom.y0 - 4.2, position + ISLAND, bottom.y0 + 0.4))
+        pad = Box(position, bottom.y0 - 4.2, position + ISLAND, bottom.y0 - 0.4)
     drawing.via("Metal4", pad)
     return pad
 
@@ -215,44 +278,44 @@ def main():
         "input": devices.want("nmos", w=micron(2 * finger), l=micron(inp["l"]), ng="2"),
         "cascode": devices.want("nmos", w=micron(2 * finger), l=micron(cas["l"]), ng="2"),
     }
-    for key in ("xm_follower", "xm_pf"):
+    for key in ("xm_follower", "xm_sink", "xm_pf"):
         size = SIZES[key]
         names[key] = devices.want("nmos", w=micron(size["w"]), l=micron(size["l"]), ng=str(size["ng"]))
-    for key in ("xr_bias", "xr_load_top", "xr_load_bottom", "xr_sink"):
+    # Resistor lengths are drawn on the 5 nm grid, within 0.2 % of the netlist and LVS's 1 %.
+    for key in ("xr_bias", "xr_load", "xr_follower_source", "xr_sink"):
         size = SIZES[key]
-        names[key] = devices.want("rppd", w=micron(size["w"]), l=micron(size["l"]), b="0")
+        names[key] = devices.want("rppd", w=micron(size["w"]), l=micron(on_grid(size["l"])), b="0")
     for key in ("xr_follower_gate", "xr_pf_gate"):
         size = SIZES[key]
         names[key] = devices.want("rhigh", w=micron(size["w"]), l=micron(size["l"]), b="0")
-    for key in ("xc_bias_bypass", "xc_cascode_bypass", "xc_follower", "xc_pf", "xc_feedback"):
+    for key in PLATES:
         _, width, length = capacitor_parts(SIZES[key])
         names[key] = devices.want("cmim", w=micron(width), l=micron(length))
     devices.make()
     d = Drawing("lna_core")
     cell = {key: devices[name] for key, name in names.items()}
+
+    # feedback capacitor: parts side by side on one Metal5 plate (fb), top plates bridged in TopMetal1 (in)
+    count, width, length = capacitor_parts(SIZES["xc_feedback"])
+    feedback = [Capacitor(d, cell["xc_feedback"], 0.6 + k * (width + GAP), 0.6) for k in range(count)]
+    fb_plate = d.rect("Metal5", Box(0, 0, feedback[-1].bottom.x1, feedback[0].bottom.y1))
+    for left, right in zip(feedback, feedback[1:]):
+        d.rect("TopMetal1", Box(left.top.x1 - 1.0, left.top.y0, right.top.x0 + 1.0, left.top.y1))
+    islands_x = fb_plate.x1 + 0.8
+
+    # left edge of the active block: vss spine, then the risers of vb1, vbc and vb5
+    block_x = fb_plate.x1 + 5.0
+    riser_x = {"vb1": block_x + 2.6, "vbc": block_x + 4.2, "vb5": block_x + 5.8}
+
+    # substrate tie and ground rail under the cascode chain
     chain_units = interleave(inp["ng"] // 2, cas["ng"] // 2)
     unit_width = max(boxes_of(cell["input"], "Activ"), key=area).width
     chain_width = len(chain_units) * (unit_width - 0.30) + 0.30
-    column_width = max(SIZES["xr_load_top"]["w"], SIZES["xr_load_bottom"]["w"], chain_width) + 2 * 2.0
-
-    # feedback capacitor on the left: its parts share one bottom plate (in) and a TopMetal1 spine (fb)
-    count, width, length = capacitor_parts(SIZES["xc_feedback"])
-    feedback = [Capacitor(d, cell["xc_feedback"], 0.6, 0.6 + k * (length + GAP)) for k in range(count)]
-    in_plate = d.rect("Metal5", Box(0, 0, feedback[0].bottom.x1, feedback[-1].bottom.y1))
-    spine = d.rect("TopMetal1", Box(in_plate.x1 + 1.6, 0, in_plate.x1 + 5.0, in_plate.y1))
-    for part in feedback:
-        d.rect("TopMetal1", Box(part.top.x1 - 1.0, part.mim.cy - 1.7, spine.x1, part.mim.cy + 1.7))
-    x0 = spine.x1 + 4.0
-    x1 = x0 + column_width
-
-    # substrate rail along the bottom
-    rail = d.rect("Metal4", Box(x0 - 2.4, 0, x1, 2.0))
-
-    # substrate tie under the cascode chain
-    chain_x = x0 + (column_width - chain_width) / 2
-    tie = substrate_tie(d, devices, chain_x, 3.4, chain_width)
+    chain_x = block_x + 5.6
+    chain_x1 = chain_x + chain_width
+    tie = substrate_tie(d, devices, chain_x, 0.6, chain_width)
     d.stack("Metal1", "Metal4", Box(tie.x0 + 0.1, tie.y0 + 0.03, tie.x1 - 0.1, tie.y1 - 0.03))
-    ground = d.rect("Metal4", Box(chain_x, 0, chain_x + chain_width, tie.y1 - 0.03))
+    ground = d.rect("Metal4", Box(block_x, 0, chain_x1, tie.y1 - 0.03))
 
     # input and cascode units, alternating, each junction a shared x column
     chain_y = tie.y1 + 0.6 + 2.4 + 0.22
@@ -270,187 +333,178 @@ def main():
         d.cuts("Via1", bar, 0.19, 0.22, 0.29, 0.05)
     lead = units[0][1]
     top_edge, bottom_edge = lead.activ.y1, lead.activ.y0
-    in_bus = d.rect("Metal2", Box(x0, tie.y1 + 0.6, chain_x + chain_width, bottom_edge - 0.22))
-    d.rect("Metal1", Box(chain_x, bottom_edge - 0.62, chain_x + chain_width, bottom_edge - 0.22))
-    vbc_bus = d.rect("Metal2", Box(chain_x, top_edge + 0.22, x1, top_edge + 2.62))
-    d.rect("Metal1", Box(chain_x, top_edge + 0.22, chain_x + chain_width, top_edge + 0.62))
+    in_bus = d.rect("Metal2", Box(islands_x, tie.y1 + 0.6, chain_x1, bottom_edge - 0.22))
+    d.rect("Metal1", Box(chain_x, bottom_edge - 0.62, chain_x1, bottom_edge - 0.22))
+    vbc_bus = d.rect("Metal2", Box(riser_x["vbc"], top_edge + 0.22, chain_x1, top_edge + 2.62))
+    d.rect("Metal1", Box(chain_x, top_edge + 0.22, chain_x1, top_edge + 0.62))
     band = (finger - 0.6 - 2 * 0.4) / 3
-    vss_stripe = lead.stripe(d, sources, bottom_edge + 0.3, bottom_edge + 0.3 + band, chain_x, chain_x + chain_width)
-    x_stripe = lead.stripe(d, junctions, vss_stripe.y1 + 0.4, vss_stripe.y1 + 0.4 + band, chain_x, chain_x + chain_width)
-    out_stripe = lead.stripe(d, drains, x_stripe.y1 + 0.4, top_edge - 0.3, chain_x, chain_x + chain_width)
+    vss_stripe = lead.stripe(d, sources, bottom_edge + 0.3, bottom_edge + 0.3 + band, chain_x, chain_x1)
+    lead.stripe(d, junctions, vss_stripe.y1 + 0.4, vss_stripe.y1 + 0.4 + band, chain_x, chain_x1)
+    out_stripe = lead.stripe(d, drains, vss_stripe.y1 + 0.8 + band, top_edge - 0.3, chain_x, chain_x1)
+    out_bus = d.rect("Metal2", Box(chain_x, vbc_bus.y1 + 0.6, chain_x1 + 2.6, vbc_bus.y1 + 3.0))
 
-    # load: RL2 below RL1, the tap between them
-    load_x = x0 + (column_width - SIZES["xr_load_top"]["w"]) / 2
-    bottom_load = Resistor(d, cell["xr_load_bottom"], load_x, vbc_bus.y1 + 0.6 + 2.4 + 0.43)
-    top_y = bottom_load.top.y1 + 0.3 + 0.6 + 0.43
-    top_load = Resistor(d, cell["xr_load_top"], load_x, top_y)
-    tap = d.rect("Metal1", Box(bottom_load.top.x0, bottom_load.top.y0, bottom_load.top.x1, top_load.bottom.y1))
-    out_plate = bottom_load.head(d, "bottom", -2.4)
-    vdd_plate = top_load.head(d, "top", 3.0)
-    d.via("Metal2", Box(vdd_plate.x0, top_load.top.y1 + 0.3, vdd_plate.x1, vdd_plate.y1))
-
-    # straps over the chain: out up to RL2, vss down to the tie
-    pitch = 4.0
-    strap_count = max(1, int((chain_width - 1.0) // pitch))
+    # straps over the chain: out up to the out bus, vss down to the tie
+    strap_count = max(1, int((chain_width - 1.0) // STRAP_PITCH))
     for index in range(strap_count):
-        left = chain_x + 0.8 + index * pitch
-        strip = Box(left, out_stripe.y0, left + 2.0, out_plate.y1 - 0.6)
-        d.rect("Metal3", strip)
+        left = chain_x + 0.8 + index * STRAP_PITCH
+        d.rect("Metal3", Box(left, out_stripe.y0, left + 2.0, out_bus.y1))
         d.via("Metal2", Box(left, out_stripe.y0, left + 2.0, out_stripe.y1))
-        d.via("Metal2", Box(left, out_plate.y0, left + 2.0, out_plate.y1 - 0.6))
+        d.via("Metal2", Box(left, out_bus.y0, left + 2.0, out_bus.y1))
         d.rect("Metal3", Box(left, tie.y0, left + 2.0, vss_stripe.y1))
         d.via("Metal2", Box(left, vss_stripe.y0, left + 2.0, vss_stripe.y1))
 
-    # input: bus to the left, up to the feedback capacitor's bottom plate
-    pad = Box(spine.x1 + 0.6, in_bus.y0, x0 - 0.6, in_bus.y1)
-    d.rect("Metal5", Box(in_plate.x1 - 0.4, pad.y0, pad.x1, pad.y1))
-    d.via("Metal4", pad)
-    link = Box(x0 + 2.6, in_bus.y0, x0 + 5.0, in_bus.y1)
-    d.stack("Metal2", "Metal4", link)
-    d.rect("Metal4", Box(pad.x0, pad.y0, link.x1, pad.y1))
-    d.label("Metal2", "in", link.cx, link.cy)
+    # input: the bus runs left to an island under the feedback capacitor's top plate
+    in_island = Box(islands_x, in_bus.y1 - ISLAND, islands_x + ISLAND, in_bus.y1)
+    d.stack("Metal2", "TopMetal1", in_island)
+    d.rect("TopMetal1", Box(feedback[-1].top.x1 - 1.0, in_island.y0, in_island.x1, in_island.y1))
+    d.label("Metal2", "in", chain_x + 2.0, in_bus.cy)
 
-    # Rb from the input bus down to vb1
-    bias_x = chain_x + chain_width + 2.0
-    bias_length = SIZES["xr_bias"]["l"]
-    bias = Resistor(d, cell["xr_bias"], bias_x, in_bus.y1 - 0.1 - 0.43 - bias_length)
-    bias.head(d, "top", 0.0)
-    d.rect("Metal2", Box(chain_x + chain_width - 1.0, in_bus.y0, bias.top.x1, in_bus.y1))
-    bias.head(d, "bottom", 0.0)
+    # Rb from the input bus up to the vb1 riser
+    bias = Resistor(d, cell["xr_bias"], riser_x["vb1"], in_bus.y0 + 0.63)
+    bias.pad(d, "bottom")
+    d.stack("Metal1", "Metal4", bias.top)
 
-    # right-hand capacitors: bypasses at the bottom, follower and positive-feedback couplings above
-    right_x = x1 + 5.0 + 4.2
-    grid = {"xc_follower": (0, 0), "xc_bias_bypass": (1, 0), "xc_pf": (0, 1), "xc_cascode_bypass": (1, 1)}
-    second_column = right_x + 0.6 + max(SIZES[key]["w"] for key, (column, _) in grid.items() if column == 0) + 1.2 + 5.0
-    second_row = 4.0 + 0.6 + max(SIZES[key]["l"] for key, (_, row) in grid.items() if row == 0) + 1.2 + 5.0
-    small = {key: Capacitor(d, cell[key], second_column if column else right_x + 0.6, second_row if row else 4.6) for key, (column, row) in grid.items()}
-    follower_cap, bias_cap, pf_cap, cascode_cap = (small[key] for key in ("xc_follower", "xc_bias_bypass", "xc_pf", "xc_cascode_bypass"))
+    # vbc: the cascode gate bus up its riser
+    d.stack("Metal2", "Metal4", Box(riser_x["vbc"], vbc_bus.y0, riser_x["vbc"] + 1.0, vbc_bus.y1))
+    d.label("Metal2", "vbc", chain_x + 2.0, vbc_bus.cy)
 
-    # vss: bypass bottom plates down to the rail
-    ground_strip = d.rect("Metal5", Box(bias_cap.bottom.x1 - 0.4, bias_cap.bottom.y0, bias_cap.bottom.x1 + 2.6, cascode_cap.bottom.y1))
-    d.rect("Metal5", Box(bias_cap.bottom.x0, 0.0, ground_strip.x1, bias_cap.bottom.y0 + 0.4))
-    d.via("Metal4", Box(bias_cap.bottom.x0, 0.0, ground_strip.x1, 2.0))
-    d.rect("Metal4", Box(rail.x0, 0, ground_strip.x1, 2.0))
+    # load: RL on the out bus, vdd plate on its top head
+    load_x = chain_x1 - 2.0 - SIZES["xr_load"]["w"]
+    load = Resistor(d, cell["xr_load"], load_x, out_bus.y1 + 0.13)
+    load.pad(d, "bottom")
+    vdd_plate = load.head(d, "top", 1.5)
+    d.via("Metal2", Box(vdd_plate.x0, load.top.y1 + 0.3, vdd_plate.x1, vdd_plate.y1))
+    d.label("Metal3", "vdd", vdd_plate.cx, (load.top.y1 + 0.3 + vdd_plate.y1) / 2)
+    d.label("Metal2", "out", chain_x + 2.0, out_bus.cy)
 
-    # vb1: Rb's far end to the bias bypass, along the bottom
-    vb1_island = top_plate_tap(d, bias_cap, bias_cap.bottom.y0 + 0.6)
-    d.rect("Metal4", Box(bias.bottom.x0, 2.6, vb1_island.x1, 3.6))
-    d.rect("Metal4", Box(vb1_island.x0, 2.6, vb1_island.x1, vb1_island.y1))
-    d.stack("Metal2", "Metal4", Box(bias.bottom.x0, 2.6, bias.bottom.x1, bias.bottom.y1))
-    d.label("Metal4", "vb1", vb1_island.cx, 3.1)
+    # sink: Rsink lying at the left, M5 with its sources down to s5 and its drains up to fb
+    device_y = out_bus.y1 + 0.6
+    sink_length = SIZES["xr_sink"]["l"]
+    sink_resistor = Resistor(d, cell["xr_sink"], block_x + 7.4 + sink_length + 0.63, device_y + 1.5, lying=True)
+    sink = Mos(d, cell["xm_sink"], sink_resistor.bottom.x1 + 1.0, device_y + 1.3)
+    sink.widen(d)
+    sink.straps(d, sink.columns[0::2], "lower", device_y)
+    s5_head = sink_resistor.pad(d, "bottom")
+    d.rect("Metal2", Box(s5_head.x0, device_y, sink.columns[-1].cx + 0.145, device_y + 1.0))
+    d.rect("Metal2", Box(s5_head.x0, device_y, s5_head.x1, s5_head.y1))
+    vss_head = sink_resistor.pad(d, "top")
+    vss_band = Box(block_x, vss_head.y0 + 0.5, vss_head.x1, vss_head.y1 - 0.5)
+    d.rect("Metal2", vss_band)
+    d.via("Metal2", Box(block_x, vss_band.y0, block_x + 2.0, vss_band.y1))
+    vb5_pad = sink.gate_pad(d, "top", "left")
+    d.rect("Metal2", Box(riser_x["vb5"], vb5_pad.y0, vb5_pad.x1, vb5_pad.y1))
+    d.stack("Metal2", "Metal4", Box(riser_x["vb5"], vb5_pad.y0, riser_x["vb5"] + 1.0, vb5_pad.y1))
 
-    # out: RL2's bottom plate to the follower coupling's top plate
-    out_island = top_plate_tap(d, follower_cap, out_plate.y0)
-    out_link = Box(out_plate.x1 - 2.4, out_plate.y0, out_plate.x1, out_plate.y1 - 0.6)
-    d.stack("Metal2", "Metal4", out_link)
-    d.rect("Metal4", Box(out_link.x0, out_island.y0, out_island.x1, out_island.y0 + out_link.height))
-    d.label("Metal4", "out", out_island.cx - 4.0, out_island.y0 + out_link.height / 2)
-
-    # vbc: cascode gate bus to its bypass, under the bias bypass
-    vbc_island = top_plate_tap(d, cascode_cap, cascode_cap.bottom.y0 + 0.6)
-    gap_x = (follower_cap.bottom.x1 + cascode_cap.bottom.x0) / 2
-    vbc_link = Box(x1 - 2.4, vbc_bus.y0, x1, vbc_bus.y1)
-    d.stack("Metal2", "Metal4", vbc_link)
-    d.rect("Metal4", Box(vbc_link.x0, vbc_bus.y0, gap_x + 0.6, vbc_bus.y1))
-    d.rect("Metal4", Box(gap_x - 0.6, vbc_bus.y0, gap_x + 0.6, vbc_island.y1))
-    d.rect("Metal4", Box(gap_x - 0.6, vbc_island.y0, vbc_island.x1, vbc_island.y1))
-    d.label("Metal2", "vbc", vbc_link.cx - 4.0, vbc_bus.cy)
-
-    # tap: RL1 and RL2 junction to the positive-feedback coupling
-    tap_island = top_plate_tap(d, pf_cap, pf_cap.bottom.y0 + 0.6)
-    tap_link = Box(tap.x1 - 2.4, tap.y0, tap.x1, tap.y1)
-    d.stack("Metal1", "Metal4", tap_link)
-    channel = x1 + 0.6
-    d.rect("Metal4", Box(tap_link.x0, tap.y0, channel + 1.4, tap.y1))
-    d.via("Metal3", Box(channel, tap.y0, channel + 1.4, tap.y1))
-    d.rect("Metal3", Box(channel, tap.y0, channel + 1.4, tap_island.y1))
-    d.via("Metal3", Box(channel, tap_island.y0, channel + 1.4, tap_island.y1))
-    d.rect("Metal4", Box(channel, tap_island.y0, tap_island.x1, tap_island.y1))
-
-    # upper row: Rg4, Rg3, M4, M3 and Rsink
-    gate_length = SIZES["xr_pf_gate"]["l"]
-    pf_gate = Resistor(d, cell["xr_pf_gate"], x0 + 8.0 + gate_length, vdd_plate.y1 + 1.2, lying=True)
-    follower_gate = Resistor(d, cell["xr_follower_gate"], x0 + 12.0 + gate_length, vdd_plate.y1 + 3.2, lying=True)
-    row_y = follower_gate.bottom.y1 + 2.6
-    pf = Mos(d, cell["xm_pf"], x0 + 6.0, row_y)
-    # M3 starts at M4's middle, so that its source stripe and M4's drain stripe share one band (fb)
-    follower = Mos(d, cell["xm_follower"], pf.activ.x1 + 2.6, pf.activ.cy)
+    # M4 beside the sink, tops aligned; sources down to vss_pf, drains up to fb
+    pf = Mos(d, cell["xm_pf"], sink.activ.x1 + 1.2, sink.activ.y1 - SIZES["xm_pf"]["w"] / SIZES["xm_pf"]["ng"])
     pf.widen(d)
-    follower.widen(d)
-    vss_pf_stripe = pf.stripe(d, pf.columns[0::2], pf.activ.y0 + 0.3, pf.activ.cy - 0.2)
-    pf.stripe(d, pf.columns[1::2], pf.activ.cy + 0.2, pf.activ.y1 - 0.3)
-    band = Box(x0 + 2.6, follower.activ.y0 + 0.3, 0, min(follower.activ.cy - 0.2, pf.activ.y1 - 0.3))
-    follower.stripe(d, follower.columns[0::2], band.y0, band.y1)
-    vdd_sf_stripe = follower.stripe(d, follower.columns[1::2], follower.activ.cy + 0.2, follower.activ.y1 - 0.3)
-    sink = Resistor(d, cell["xr_sink"], follower.activ.x1 + 2.6, band.y0 + 0.2 + 0.43)
-    sink.head(d, "bottom", 0.0)
-    fb_band = d.rect("Metal2", Box(band.x0, band.y0, sink.bottom.x1, band.y1))
-    d.label("Metal2", "vss_pf", vss_pf_stripe.cx, vss_pf_stripe.cy)
-    d.label("Metal2", "vdd_sf", vdd_sf_stripe.cx, vdd_sf_stripe.cy)
+    vss_pf_bus = d.rect("Metal2", Box(pf.columns[0].cx - 0.145, pf.activ.y0 - 1.3, pf.columns[-1].cx + 0.145, pf.activ.y0 - 0.3))
+    pf.straps(d, pf.columns[0::2], "lower", vss_pf_bus.y0)
+    d.label("Metal2", "vss_pf", vss_pf_bus.cx, vss_pf_bus.cy)
+    g4_pad = pf.gate_pad(d, "top", "right")
 
-    # fb: the band to the feedback capacitor's spine
-    fb_island = Box(spine.x0, fb_band.y0 - 0.5, spine.x1, fb_band.y0 + 2.9)
-    d.via("Metal5", fb_island)
+    # fb: one bus over the sink and M4 drains, out to an island on the feedback capacitor's plate
+    fb_bus = d.rect("Metal2", Box(islands_x, sink.activ.y1 + 0.96, pf.columns[-2].cx + 0.145, sink.activ.y1 + 2.96))
+    sink.straps(d, sink.columns[1::2], "upper", fb_bus.y1)
+    pf.straps(d, pf.columns[1::2], "upper", fb_bus.y1)
+    fb_island = Box(islands_x, fb_bus.y0 - 0.7, islands_x + ISLAND, fb_bus.y0 - 0.7 + ISLAND)
+    d.rect("Metal5", Box(fb_plate.x1 - 0.4, fb_island.y0, fb_island.x1, fb_island.y1))
     d.via("Metal4", fb_island)
-    fb_link = Box(x0 + 2.6, fb_band.y0, x0 + 5.0, fb_band.y1)
-    d.stack("Metal2", "Metal4", fb_link)
-    d.rect("Metal4", Box(fb_island.x0, fb_link.y0, fb_link.x1, fb_link.y1))
+    d.stack("Metal2", "Metal4", fb_island)
 
-    # gates: g4 from M4 down to Rg4 and out to the channel, g3 from M3 down to Rg3
-    pf_bar = pf.gate_bar(d, "bottom")
-    d.cuts("Via1", pf_bar, 0.19, 0.22, 0.29, 0.05)
-    d.rect("Metal2", pf_bar)
-    pf_gate.pad(d, "top")
-    d.rect("Metal2", Box(pf_bar.x0, pf_gate.top.y0, max(pf_bar.x0 + 1.2, pf_gate.top.x1), pf_bar.y1))
-    g4_link = Box(pf_gate.top.x0 - 0.2, pf_gate.top.y0 - 0.4, pf_gate.top.x0 + 2.2, pf_gate.top.y1 + 0.4)
-    d.stack("Metal2", "Metal4", g4_link)
-    g4_wire = d.rect("Metal4", Box(g4_link.x0, g4_link.y0, x1 + 3.4, g4_link.y1))
-    follower_bar = follower.gate_bar(d, "bottom")
-    d.cuts("Via1", follower_bar, 0.19, 0.22, 0.29, 0.05)
-    d.rect("Metal2", Box(follower_bar.x0, follower_gate.bottom.y0 + 1.0, follower_bar.x1, follower_bar.y1))
-    d.rect("Metal2", Box(follower_bar.x0, follower_gate.bottom.y0 + 1.0, follower_gate.bottom.x1, follower_gate.bottom.y1 + 1.0))
-    d.rect("Metal2", Box(follower_gate.bottom.x0, follower_gate.bottom.y0, follower_gate.bottom.x1, follower_gate.bottom.y1 + 1.0))
-    follower_gate.pad(d, "bottom")
+    # follower: R3s on the fb bus, M3 above it with its sources down to s3 and drains up to vdd_sf
+    follower_resistor = Resistor(d, cell["xr_follower_source"], block_x + 7.6, fb_bus.y1 + 0.13)
+    follower_resistor.pad(d, "bottom")
+    s3_head = follower_resistor.pad(d, "top")
+    follower = Mos(d, cell["xm_follower"], block_x + 7.6, s3_head.y1 + 0.3)
+    follower.widen(d)
+    follower.straps(d, follower.columns[0::2], "lower", s3_head.y0)
+    vdd_sf_bus = d.rect("Metal2", Box(follower.columns[1].cx - 0.145, follower.activ.y1 + 0.3, follower.columns[-2].cx + 0.145, follower.activ.y1 + 1.3))
+    follower.straps(d, follower.columns[1::2], "upper", vdd_sf_bus.y1)
+    d.label("Metal2", "vdd_sf", vdd_sf_bus.cx, vdd_sf_bus.cy)
+    g3_pad = follower.gate_pad(d, "top", "right")
 
-    # g4 to its coupling capacitor, through the channel
-    g4_island = bottom_plate_tab(d, pf_cap, pf_cap.bottom.y0 + 5.0)
-    g4_channel = Box(channel + 2.0, g4_wire.y0, channel + 3.4, g4_wire.y1)
-    d.via("Metal3", g4_channel)
-    d.rect("Metal3", Box(g4_channel.x0, g4_wire.y0, g4_channel.x1, g4_island.y1))
-    d.via("Metal3", Box(g4_channel.x0, g4_island.y0, g4_channel.x1, g4_island.y1))
-    d.rect("Metal4", Box(g4_channel.x0, g4_island.y0, g4_island.x1, g4_island.y1))
+    # substrate tie over the devices, joined to the spine
+    top_tie = substrate_tie(d, devices, block_x + 0.2, vdd_sf_bus.y1 + 0.6, g4_pad.x0 - 0.8 - block_x - 0.2)
+    d.stack("Metal1", "Metal3", Box(top_tie.x0 + 0.1, top_tie.y0 + 0.03, top_tie.x1 - 0.1, top_tie.y1 - 0.03))
 
-    # g3 to its coupling capacitor
-    g3_link = Box(follower_gate.bottom.x0 - 1.0, follower_gate.bottom.y0, follower_gate.bottom.x1 + 1.0, follower_gate.bottom.y1 + 1.0)
-    g3_y = max(out_island.y1 + 1.0, follower_cap.bottom.y0 + 0.6, min(g3_link.y0, follower_cap.bottom.y1 - 4.0))
-    g3_island = bottom_plate_tab(d, follower_cap, g3_y)
-    d.stack("Metal2", "Metal4", g3_link)
-    d.rect("Metal4", Box(g3_link.x0, g3_link.y0, g3_island.x0 + 1.2, g3_link.y1))
-    d.rect("Metal4", Box(g3_island.x0, min(g3_link.y0, g3_island.y0), g3_island.x0 + 1.2, max(g3_link.y1, g3_island.y1)))
+    # Rg4 and Rg3 lying over RL; g4 from M4's pad, g3 from M3's pad, vdd down to RL's plate
+    gate_length = SIZES["xr_pf_gate"]["l"]
+    pf_gate = Resistor(d, cell["xr_pf_gate"], load_x + 0.3 + gate_length + 0.61, vdd_plate.y1 + 0.8, lying=True)
+    follower_gate = Resistor(d, cell["xr_follower_gate"], load_x + 2.3 + gate_length + 0.61, vdd_plate.y1 + 2.4, lying=True)
+    g4_head = pf_gate.pad(d, "top")
+    d.rect("Metal2", Box(g4_pad.x0, g4_pad.y0, g4_head.x1, max(g4_pad.y1, g4_head.y1)))
+    vb4_head = pf_gate.pad(d, "bottom")
+    d.label("Metal2", "vb4", vb4_head.cx, vb4_head.cy)
+    vdd_head = follower_gate.pad(d, "bottom")
+    d.rect("Metal2", Box(vdd_head.x0, vdd_plate.y1 - 1.0, vdd_head.x1, vdd_head.y1))
+    d.stack("Metal1", "Metal3", follower_gate.top)
+    d.stack("Metal2", "Metal3", g3_pad)
+    d.rect("Metal3", Box(g3_pad.x0, g3_pad.y0, follower_gate.top.x1, g3_pad.y1))
+    d.rect("Metal3", Box(follower_gate.top.x0, follower_gate.top.y0, follower_gate.top.x1, g3_pad.y1))
+    block_top = max(top_tie.y1, follower_gate.top.y1)
 
-    # Rg3's far end and Rg4's far end
-    far = follower_gate.pad(d, "top")
-    d.via("Metal2", Box(far.x0 - 0.6, far.y0, far.x1 + 0.6, far.y1 + 0.4))
-    if FOLLOWER_GATE_TIE == "vdd":
-        d.rect("Metal3", Box(far.x0 - 0.6, vdd_plate.y0 + 0.6, far.x1 + 0.6, far.y1 + 0.4))
-    else:
-        d.pin("Metal3", FOLLOWER_GATE_TIE, Box(far.x0 - 0.6, far.y0, far.x1 + 0.6, far.y1 + 0.4))
-    vb4 = pf_gate.pad(d, "bottom")
-    d.pin("Metal2", "vb4", Box(vb4.x0, vb4.y0, vb4.x1 + 2.0, vb4.y1))
-    d.label("Metal3", "vdd", vdd_plate.cx, (vdd_plate.y1 + top_load.top.y1) / 2)
+    # channel between the rows: Metal3 tracks for vss, vb5, vbc and vb1
+    channel_y = max(fb_plate.y1, block_top + 1.6) + 0.6
+    track_y = {net: channel_y + index * TRACK_PITCH for index, net in enumerate(("vss", "vb5", "vbc", "vb1"))}
+    cap_y = track_y["vb1"] + 1.0 + 1.2
 
-    # vss to the upper row: a column up the left edge, Rsink's far end and a tie
-    top_tie = substrate_tie(d, devices, x0, sink.top.y1 + 1.8, sink.top.x1 - x0)
-    d.stack("Metal1", "Metal2", Box(top_tie.x0 + 0.1, top_tie.y0 + 0.03, top_tie.x1 - 0.1, top_tie.y1 - 0.03))
-    sink.head(d, "top", 1.5)
-    d.rect("Metal2", Box(x0 - 2.4, sink.top.y0, sink.top.x1, top_tie.y1 - 0.03))
-    d.via("Metal2", Box(x0 - 2.4, sink.top.y0, x0 - 0.4, top_tie.y1 - 0.03))
-    d.rect("Metal3", Box(x0 - 2.4, 0, x0 - 0.4, top_tie.y1 - 0.03))
-    d.via("Metal3", Box(x0 - 2.4, 0, x0 - 0.4, 2.0))
+    # top row: the three bypass capacitors over Cfb, Cg3 and Cg4 over the block
+    bypass = {net: Capacitor(d, cell[key], 5.4 + index * CAP_PITCH, cap_y)
+              for index, (net, key) in enumerate((("vb1", "xc_bias_bypass"), ("vbc", "xc_cascode_bypass"), ("vb5", "xc_sink_bypass")))}
+    follower_cap = Capacitor(d, cell["xc_follower"], block_x + 5.0, cap_y)
+    pf_cap = Capacitor(d, cell["xc_pf"], block_x + 5.0 + CAP_PITCH, cap_y)
+
+    # bias nets: island left of each bypass capacitor, down to its track, along to its riser
+    risers_from = {"vb1": bias.top.y0, "vbc": vbc_bus.y0, "vb5": vb5_pad.y0}
+    for net, capacitor in bypass.items():
+        island = top_plate_tap(d, capacitor, "left", capacitor.bottom.y0 + 0.6)
+        y = track_y[net]
+        d.rect("Metal4", Box(island.x0 + 1.2, y, island.x0 + 2.2, island.y1))
+        d.via("Metal3", Box(island.x0 + 1.2, y, island.x0 + 2.2, y + 1.0))
+        d.rect("Metal3", Box(island.x0 + 1.2, y, riser_x[net] + 1.0, y + 1.0))
+        d.rect("Metal4", Box(riser_x[net], risers_from[net], riser_x[net] + 1.0, y + 1.0))
+        d.via("Metal3", Box(riser_x[net], y, riser_x[net] + 1.0, y + 1.0))
+    d.label("Metal3", "vb1", riser_x["vb1"] - 4.0, track_y["vb1"] + 0.5)
+    d.label("Metal4", "vb5", riser_x["vb5"] + 0.5, fb_bus.y1 + 2.0)
+
+    # vss: bypass bottom plates bridged, a tab to the vss track, the spine down to the rail
+    plates = list(bypass.values())
+    for left, right in zip(plates, plates[1:]):
+        d.rect("Metal5", Box(left.bottom.x1 - 0.4, left.bottom.y1 - 4.0, right.bottom.x0 + 0.4, left.bottom.y1 - 0.6))
+    vss_pad = bottom_plate_tab(d, plates[-1], "right", plates[-1].bottom.y0 + 0.6)
+    y = track_y["vss"]
+    d.rect("Metal4", Box(vss_pad.x0 + 1.2, y, vss_pad.x0 + 2.2, vss_pad.y1))
+    d.via("Metal3", Box(vss_pad.x0 + 1.2, y, vss_pad.x0 + 2.2, y + 1.0))
+    d.rect("Metal3", Box(vss_pad.x0 + 1.2, y, block_x + 2.0, y + 1.0))
+    d.rect("Metal3", Box(block_x, 0, block_x + 2.0, y + 1.0))
+    d.rect("Metal4", Box(block_x, 0, block_x + 2.0, top_tie.y1))
+    d.via("Metal3", Box(block_x, 0, block_x + 2.0, ground.y1))
     d.label("Metal4", "vss", ground.cx, ground.cy)
+
+    # out: riser from the out bus to an island under Cg4; Cg3's top plate bridged to Cg4's
+    out_riser = Box(chain_x1 + 0.6, out_bus.y0, chain_x1 + 2.6, out_bus.y1)
+    d.stack("Metal2", "Metal4", out_riser)
+    out_island = top_plate_tap(d, pf_cap, "below", chain_x1 + 0.1)
+    d.rect("Metal4", Box(out_riser.x0, out_riser.y0, out_riser.x1, out_island.y1))
+    d.rect("TopMetal1", Box(follower_cap.top.x1 - 1.0, follower_cap.top.y0, pf_cap.top.x0 + 1.0, follower_cap.top.y1))
+
+    # g3 up to Cg3's bottom plate
+    g3_tab = bottom_plate_tab(d, follower_cap, "below", g3_pad.x0 - 1.0)
+    d.rect("Metal4", Box(g3_pad.x0, g3_pad.y0, g3_pad.x1, g3_tab.y1))
+    d.stack("Metal3", "Metal4", g3_pad)
+
+    # g4 up past the devices and across to Cg4's bottom plate
+    g4_tab = bottom_plate_tab(d, pf_cap, "below", pf_cap.bottom.x0 + 1.0)
+    d.stack("Metal2", "Metal4", g4_pad)
+    g4_y = block_top + 0.6
+    d.rect("Metal4", Box(g4_pad.x0, g4_pad.y0, g4_pad.x1, g4_y + 1.0))
+    d.rect("Metal4", Box(g4_pad.x0, g4_y, g4_tab.x0 + 1.0, g4_y + 1.0))
+    d.rect("Metal4", Box(g4_tab.x0, g4_y, g4_tab.x0 + 1.0, g4_tab.y1))
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     write(d, args.out)
+
 
 if __name__ == "__main__":
     main()

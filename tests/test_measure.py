@@ -270,6 +270,25 @@ def test_iip3_post_fails_on_a_missing_or_garbled_level(tmp_path, log):
     assert "iip3_post" in result.stderr
 
 
+def test_iip3_post_reads_the_off_record_only_when_the_deck_made_it(tmp_path):
+    t = grid()
+    on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
+    off = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-4, IM3_HIGH: 1e-2})
+    write_wrdata(tmp_path / "on.txt", t, {"v(out)": on})
+    (tmp_path / "run.log").write_text("pin_dbm = -30\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
+    assert figures(result) == pytest.approx({"iip3_dbm": 0.0}, abs=1e-3)
+
+    # a deck that printed off_record must have made the file
+    (tmp_path / "run.log").write_text("pin_dbm = -30\noff_record = 1\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
+    assert result.returncode != 0 and "off.txt" in result.stderr
+    write_wrdata(tmp_path / "off.txt", t, {"v(out)": off})
+    result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
+    assert figures(result) == pytest.approx(
+        {"iip3_dbm": 0.0, "iip3_off_dbm": -10.0, "improvement_db": 10.0}, abs=1e-3)
+
+
 def test_iip3_post_fails_when_the_low_record_is_missing(tmp_path):
     t = grid()
     write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})

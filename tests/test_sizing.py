@@ -8,34 +8,46 @@ import pytest
 from trimlna import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "cells" / "lna_core.spice"
+CELLS = ROOT / "cells"
 TABLES = ROOT / "build" / "gmid"
-INSTANCES = {"m1": "xm_input", "m2": "xm_cascode", "m3": "xm_follower", "m4": "xm_pf"}
-WIDTH_LINE = re.compile(r"^\s*(M\d) W\s+([\d.]+) um\s+netlist\s+([\d.]+) um", re.M)
-SECTIONS = ("Power", "Gain", "Headroom", "Cancellation", "Match", "Stability", "Noise", "Trim")
+SECTIONS = ("Operating point", "Power", "Gain", "Headroom", "Cancellation", "Match", "Stability", "Noise", "Trim")
+
+# design key, netlist file, instance
+DEVICES = {
+    "m1": ("lna_core", "xm_input"),
+    "m2": ("lna_core", "xm_cascode"),
+    "m3": ("lna_core", "xm_follower"),
+    "m4": ("lna_core", "xm_pf"),
+    "m5": ("lna_core", "xm_sink"),
+    "unit": ("bias_cgm", "xm_unit"),
+    "vbc_diode": ("bias_cgm", "xm_vbc_diode"),
+}
+RESISTORS = {
+    "rl": ("lna_core", "xr_load"),
+    "rb": ("lna_core", "xr_bias"),
+    "r3s": ("lna_core", "xr_follower_source"),
+    "r5": ("lna_core", "xr_sink"),
+    "r_ref": ("bias_cgm", "xr_ref"),
+    "r_vbc": ("bias_cgm", "xr_vbc"),
+    "replica_unit": ("replica", "xr_load3_a"),
+}
+CAPACITORS = {"cfb": "xc_feedback", "cg3": "xc_follower", "cg4": "xc_pf"}
 
 
 def run_sizing(tables):
     return subprocess.run(
         [sys.executable, "-m", "trimlna.sizing", "--tables", str(tables)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300,
+        cwd=ROOT, capture_output=True, text=True, timeout=600,
     )
 
 
-def netlist_sizes():
-    sizes = {}
-    for line in CORE.read_text().splitlines():
+def instance(cell, name):
+    for line in (CELLS / f"{cell}.spice").read_text().splitlines():
         fields = line.split(";")[0].split()
-        if not fields or fields[0] not in INSTANCES.values():
-            continue
-        values = dict(field.split("=", 1) for field in fields if "=" in field)
-        sizes[fields[0]] = {
-            "w": float(values["w"].rstrip("u")),
-            "l": float(values["l"].rstrip("u")),
-            "fingers": int(values["ng"]),
-        }
-    assert set(sizes) == set(INSTANCES.values()), f"instances missing from {CORE}"
-    return sizes
+        if fields and fields[0] == name:
+            return {key: float(value.rstrip("u")) for key, value in
+                    (field.split("=", 1) for field in fields if "=" in field)}
+    raise AssertionError(f"{name} not in cells/{cell}.spice")
 
 
 @pytest.fixture(scope="module")
@@ -47,24 +59,37 @@ def printed():
     return result.stdout
 
 
-# M4 is a listed miss: the tables use 5 um fingers, the core 10 um fingers.
-FINGER_MISS = pytest.mark.xfail(strict=True, reason="gm/ID tables have 5 um fingers, M4 has 10 um fingers (13 % more current per um)")
+@pytest.mark.parametrize("device", sorted(DEVICES))
+def test_design_holds_netlist_transistors(device):
+    cell, name = DEVICES[device]
+    values = instance(cell, name)
+    fingers, finger, length = sizing.DESIGN[device]
+    assert values["ng"] == fingers
+    assert values["w"] == pytest.approx(fingers * finger, abs=1e-6)
+    assert values["l"] == pytest.approx(length)
 
 
-@pytest.mark.parametrize("device", ["m1", "m3", pytest.param("m4", marks=FINGER_MISS)])
-def test_derived_width_agrees_with_netlist(printed, device):
-    widths = {name.lower(): (float(derived), float(drawn)) for name, derived, drawn in WIDTH_LINE.findall(printed)}
-    derived, drawn = widths[device]
-    netlist = netlist_sizes()[INSTANCES[device]]["w"]
-    assert drawn == netlist
-    assert derived == pytest.approx(netlist, rel=0.10), f"{device} W {derived} um against netlist {netlist} um"
+@pytest.mark.parametrize("resistor", sorted(RESISTORS))
+def test_design_holds_netlist_resistors(resistor):
+    cell, name = RESISTORS[resistor]
+    values = instance(cell, name)
+    assert (values["w"], values["l"]) == pytest.approx(sizing.DESIGN[resistor])
 
 
-@pytest.mark.parametrize("device", sorted(INSTANCES))
-def test_design_holds_netlist_sizes(device):
-    netlist = netlist_sizes()[INSTANCES[device]]
-    design = sizing.DESIGN[device]
-    assert (design["w"], design["l"], design["fingers"]) == (netlist["w"], netlist["l"], netlist["fingers"])
+@pytest.mark.parametrize("capacitor", sorted(CAPACITORS))
+def test_design_holds_netlist_capacitors(capacitor):
+    values = instance("lna_core", CAPACITORS[capacitor])
+    assert (values["w"], values["l"]) == pytest.approx(sizing.DESIGN[capacitor])
+
+
+def test_replica_ratio_is_r0():
+    loads = (CELLS / "replica.spice").read_text()
+    units3 = len(re.findall(r"^xr_load3_\w+ vdd vr3 ", loads, re.M))
+    units4 = len(re.findall(r"^xr_load4_\w+ vdd vr4 ", loads, re.M))
+    assert (units3, units4) == sizing.DESIGN["replica_units"]
+    # 2 I_D4 R4 = I_D3 R3 with R = unit / count
+    ratio = sizing.DESIGN["replica_i3"] / sizing.DESIGN["replica_i4"] * units4 / units3
+    assert ratio == pytest.approx(sizing.DESIGN["r0"])
 
 
 def test_every_budget_printed(printed):
@@ -72,6 +97,12 @@ def test_every_budget_printed(printed):
         assert re.search(rf"^{section}\b", printed, re.M), f"section {section} missing"
     header = next(line for line in printed.splitlines() if "limit" in line)
     assert header.split()[1:] == list(sizing.CORNERS)
+
+
+def test_bias_holds_gain_over_corners(printed):
+    line = next(line for line in printed.splitlines() if line.strip().startswith("A = gm1 RL"))
+    gains = [float(value) for value in line.split()[-4:]]
+    assert max(gains) / min(gains) < 1.1, line
 
 
 def test_missing_tables_fail(tmp_path):

@@ -12,7 +12,7 @@ UNIT_SWITCH = "w=0.5u l=0.13u ng=1"
 def unit_lines(group, index, gate):
     node = f"s_{group}_{index}"
     return [
-        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}    ; W/L 1/210 of the bias mirror, one LSB of 0.75 uA",
+        f"xm_unit_{group}_{index} {node} vbp vdd vdd sg13_lv_pmos {UNIT_SOURCE}    ; W/L 1/210 of the bias mirror, one LSB of 0.78 uA",
         f"xm_switch_{group}_{index} vb4 {gate} {node} vdd sg13_lv_pmos {UNIT_SWITCH}    ; minimum switch, one a unit for the common centroid",
     ]
 

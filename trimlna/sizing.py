@@ -30,20 +30,20 @@ DESIGN = {
     "wire": {"in": 20e-15, "out": 20e-15, "fb": 15e-15},
     "load": 150e-15,
     "source": 50.0,
-    # constant-gm loop of M1 fingers: unit, K, its rppd, PMOS mirror (w, l)
+    # constant-gm loop of M1 fingers: unit, K, its rppd, PMOS mirror device
     "unit": (1, 5.0, 0.13),
     "wide": 4,
     "r_ref": (2.0, 6.442),
-    "mirror": (80.0, 1.0),
+    "mirror": (4, 20.0, 1.0),
     # vbc diode (fingers, finger, l) on its rppd, fed a quarter of the loop current
     "vbc_diode": (1, 1.225, 0.13),
     "r_vbc": (0.5, 20.746),
     "vbc_share": 0.25,
     "vb1_share": 2.0,
-    # sink reference: one M5 finger on ten times R5, fed by a PMOS of this width
-    "vb5_source": 40.5,
-    # DAC: base and binary units of (w, l) from the mirror, into one M4 finger
-    "dac_unit": (2.29, 6.0),
+    # sink reference: one M5 finger on ten times R5, fed by this PMOS
+    "vb5_source": (10, 4.05, 1.0),
+    # DAC: base and binary units from the mirror, into one M4 finger
+    "dac_unit": (1, 2.29, 6.0),
     "dac_base": 62,
     "codes": 32,
     "comparator_source": 6.0,
@@ -77,6 +77,7 @@ SIGMA_L = 2e-3
 SIGMAS = 3.2
 COMPARATOR_OFFSET = 0.8e-3
 SWITCH_DROP = 0.03
+MAX_FINGER = 10.0
 
 # Kit values: rppd width offset and end resistance (ohm um at each end),
 # cap_cmim area and edge capacitance
@@ -173,14 +174,14 @@ def overlap_per_um(table):
 
 
 def pmos_ratio(table, target, reference):
-    """Current of a PMOS of (w, l) against the loop's mirror device carrying reference.
+    """Current of a (fingers, finger, l) PMOS against the loop's mirror device carrying reference.
 
     Both sit at a Vsd of 0.6 V; fingers wider than the table's are read at its widest."""
-    width_m, length_m = DESIGN["mirror"]
-    mirror = (1, min(width_m / 4, 10.0), length_m)
-    vsg = vgs_for(table, mirror, reference * mirror[1] / width_m, vds=0.6)
-    device = (1, min(target[0], 10.0), target[1])
-    return point(table, device, 0.6, 0.0, vsg)["id_per_um"] * target[0] / reference
+    fingers, finger, length = DESIGN["mirror"]
+    mirror = (fingers, min(finger, MAX_FINGER), length)
+    vsg = vgs_for(table, mirror, reference * min(finger, MAX_FINGER) / finger, vds=0.6)
+    device = (target[0], min(target[1], MAX_FINGER), target[2])
+    return point(table, device, 0.6, 0.0, vsg)["id"] * target[1] / device[1] / reference
 
 
 # Bias and operating point at one corner
@@ -210,7 +211,7 @@ class Corner:
         self.points = {}
         self.bias_loop()
         self.dac_ratio = pmos_ratio(self.p, DESIGN["dac_unit"], self.unit_current)
-        self.vb5_ratio = pmos_ratio(self.p, (DESIGN["vb5_source"], 1.0), self.unit_current)
+        self.vb5_ratio = pmos_ratio(self.p, DESIGN["vb5_source"], self.unit_current)
         self.input_stage()
 
     def bias_loop(self):
