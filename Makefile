@@ -8,7 +8,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins clean
 
 all: rtl tables cells layout
 
@@ -35,15 +35,12 @@ cells: venv
 	$(PYTHON) trimlna/gen_dac.py --out build/dac_id4.spice
 	diff -u cells/dac_id4.spice build/dac_id4.spice
 
-# drawn leaves; the core is compared with its netlist less the wire loads until those go
-build/layout/lna_core.spice: cells/lna_core.spice
-	mkdir -p build/layout
-	sed '/^c_wire_/d' $< > $@
+# drawn leaves
 build/gds/lna_core.gds: layout/lna_core.py layout/devices.py layout/wiring.py cells/lna_core.spice | venv
 	$(PYTHON) layout/lna_core.py
 build/gds/dac_id4.gds: layout/dac_id4.py layout/devices.py layout/wiring.py trimlna/gen_dac.py | venv
 	$(PYTHON) layout/dac_id4.py
-layout: build/layout/lna_core.spice build/gds/lna_core.gds build/gds/dac_id4.gds
+layout: build/gds/lna_core.gds build/gds/dac_id4.gds
 
 pictures: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core_layout.png -rd width=1000
@@ -83,8 +80,13 @@ CROSSING_BENCHES := ac sparam noise stability iip3 startup trim standby
 crossings: all
 	mkdir -p build
 	rm -f build/crossings.log
-	for bench in $(CROSSING_BENCHES); do signoff sim crossings/trimlna.toml $$bench 2>&1 | tee -a build/crossings.log; done
+	for bench in $(CROSSING_BENCHES); do signoff sim sweeps/crossings.toml $$bench 2>&1 | tee -a build/crossings.log; done
 	@! grep -q 'not measured' build/crossings.log
+
+# Vds - Vdsat of every stacked device at codes 0 and 31, sign-off corners and crossings, outside CI
+margins: all
+	signoff sim sweeps/margins.toml margins --schematic --at code=0,31 2>&1 | tee build/margins.log
+	@! grep -q 'not measured' build/margins.log
 
 clean:
 	rm -rf build spec

@@ -25,9 +25,4 @@ xc_feedback in fb cap_cmim w=77.46u l=77.46u                     ; Cfb 9 pF, bot
 xc_pf out g4 cap_cmim w=36.51u l=36.51u                          ; Cg4 2 pF, bottom plate on the gate side
 xr_pf_gate g4 vb4 vss rhigh w=0.5u l=30u                         ; Rg4 97 kohm from the DAC reference
 xm_pf fb g4 vss_pf vss sg13_lv_nmos w=39u l=0.5u ng=10           ; gm/ID near 10 for more gm'/gm than M3, 20 um2 for matching
-
-* wire loads
-c_wire_in in vss 20f
-c_wire_out out vss 20f
-c_wire_fb fb vss 15f
 .ends lna_core

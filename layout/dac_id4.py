@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 from devices import Devices, micron  # noqa: E402
 from trimlna import gen_dac  # noqa: E402
-from wiring import Box, Drawing, boxes_of, write  # noqa: E402
+from wiring import Box, Drawing, boxes_of, turned, write  # noqa: E402
 
 # Unit sizes, counts and the logic all come from the generator's netlist.
 UNITS_PER_ROW = 8
@@ -23,6 +23,7 @@ LINE_PITCH = 1.0
 GROUP_LINE_OFFSET = 1.4
 SWITCH_GAP = 0.21
 MIDDLE_TIE_GAP = 1.6
+LANDING_PITCH = 0.9
 
 
 class Device:
@@ -86,47 +87,108 @@ def centroid_order(rows, columns, groups, aspect):
     return placed
 
 
-class Row:
-    """Transistors of the logic, the reference diode and the ties in one row, wired down into a channel of tracks."""
+class Turned:
+    """Draws in a local frame turned a quarter counter-clockwise, its origin at (x, y)."""
 
-    def __init__(self, drawing, devices, y):
-        self.drawing, self.devices, self.y = drawing, devices, y
-        self.pins = []  # (net, x, top of the pin's Metal2)
+    def __init__(self, drawing, x, y):
+        self.drawing, self.x, self.y = drawing, x, y
 
-    def transistor(self, device, x):
+    def point(self, x, y):
+        return self.x - y, self.y + x
+
+    def box(self, box):
+        return turned(box, 1).moved(self.x, self.y)
+
+    def rect(self, layer, box):
+        self.drawing.rect(layer, self.box(box))
+        return box
+
+    def place(self, cell, x, y):
+        self.drawing.place(cell, *self.point(x, y), rotation=1)
+
+    def cuts(self, layer, box, *rule):
+        self.drawing.cuts(layer, self.box(box), *rule)
+
+    def via(self, lower, box):
+        self.drawing.via(lower, self.box(box))
+
+    def stack(self, lower, upper, box):
+        self.drawing.stack(lower, upper, self.box(box))
+
+    def poly_contact(self, box):
+        self.drawing.poly_contact(self.box(box))
+        return box
+
+    def label(self, metal, text, x, y):
+        self.drawing.label(metal, text, *self.point(x, y))
+
+
+class Logic:
+    """Two rows of transistors, p-type above and n-type below, wired into a channel of Metal3 tracks between them.
+
+    The p-type pins drop to their tracks in Metal2 and the n-type pins rise in Metal4, so the two rows
+    never have to stagger their pins.
+    """
+
+    def __init__(self, drawing, devices):
+        self.drawing, self.devices = drawing, devices
+        self.pins = []  # (net, x, y where the pin's stub starts, rising)
+        self.tracks = {}
+
+    def rising_pin(self, net, x, y0, y1):
+        self.drawing.stack("Metal2", "Metal4", Box(x - 0.15, y0, x + 0.15, max(y1, y0 + 0.5)))
+        self.pins.append((net, x, y0, True))
+
+    def transistor(self, device, x, y, rising):
+        """rising: pins and gate contact at the top of the strip, else at the bottom."""
         d = self.drawing
-        name = self.devices.want(device.kind, w=micron(device.w), l=micron(device.l), ng="1")
-        cell = self.devices[name]
-        d.place(cell, x, self.y)
-        activ = max(boxes_of(cell, "Activ", (x, self.y)), key=area)
-        gate = boxes_of(cell, "GatPoly", (x, self.y))[0]
-        columns = sorted({(box.x0, box.x1) for box in boxes_of(cell, "Metal1", (x, self.y)) if box.y0 >= activ.y0 - 1e-6})
+        cell = self.devices[self.devices.want(device.kind, w=micron(device.w), l=micron(device.l), ng="1")]
+        d.place(cell, x, y)
+        activ = max(boxes_of(cell, "Activ", (x, y)), key=area)
+        gate = boxes_of(cell, "GatPoly", (x, y))[0]
+        columns = sorted({(box.x0, box.x1) for box in boxes_of(cell, "Metal1", (x, y)) if box.y0 >= activ.y0 - 1e-6})
         left, right = [(x0 + x1) / 2 for x0, x1 in columns]
+        height = min(activ.height, 0.5)
         for centre, net in ((left, device.source), (right, device.drain)):
             d.rect("Metal1", Box(centre - 0.145, activ.y0, centre + 0.145, activ.y1))
-            via = Box(centre - 0.145, activ.y0, centre + 0.145, activ.y0 + min(activ.height, 0.5))
+            if rising:
+                via = Box(centre - 0.145, activ.y1 - height, centre + 0.145, activ.y1)
+            else:
+                via = Box(centre - 0.145, activ.y0, centre + 0.145, activ.y0 + height)
             d.cuts("Via1", via, 0.19, 0.22, 0.29, 0.04)
             d.rect("Metal2", via)
-            self.pins.append((net, centre, via.y1))
-        # the gate leaves downwards and turns right, past the drain, to its contact
+            if rising:
+                self.rising_pin(net, centre, via.y0, via.y1)
+            else:
+                self.pins.append((net, centre, via.y1, False))
+
+        # the gate leaves the strip and turns right, past the drain, to its contact
         pad_x = right + 0.6
-        d.rect("GatPoly", Box(gate.x0, self.y - 0.95, gate.x1, self.y - 0.18))
-        d.rect("GatPoly", Box(gate.x0, self.y - 0.95, pad_x + 0.16, self.y - 0.55))
-        pad = d.poly_contact(Box(pad_x - 0.16, self.y - 0.95, pad_x + 0.16, self.y - 0.55))
+        if rising:
+            near, far = activ.y1 + 0.18, activ.y1 + 0.95
+            bar = Box(gate.x0, activ.y1 + 0.55, pad_x + 0.16, far)
+        else:
+            near, far = activ.y0 - 0.18, activ.y0 - 0.95
+            bar = Box(gate.x0, far, pad_x + 0.16, activ.y0 - 0.55)
+        d.rect("GatPoly", Box(gate.x0, near, gate.x1, far))
+        d.rect("GatPoly", bar)
+        pad = d.poly_contact(Box(pad_x - 0.16, bar.y0, pad_x + 0.16, bar.y1))
         d.cuts("Via1", pad, 0.19, 0.22, 0.29, 0.05)
         d.rect("Metal2", pad)
-        self.pins.append((device.gate, pad_x, pad.y1))
+        if rising:
+            self.rising_pin(device.gate, pad_x, pad.y0, pad.y1)
+        else:
+            self.pins.append((device.gate, pad_x, pad.y1, False))
         return pad_x + 0.16
 
-    def reference_array(self, device, x):
+    def reference_array(self, device, x, y):
         """The diode as the middle finger of three; the outer fingers are dummies shorted to vb4 and to vss."""
         d = self.drawing
-        name = self.devices.want(device.kind, w=micron(3 * device.w), l=micron(device.l), ng="3")
-        cell = self.devices[name]
-        d.place(cell, x, self.y)
-        activ = max(boxes_of(cell, "Activ", (x, self.y)), key=area)
-        gates = sorted({(box.x0, box.x1) for box in boxes_of(cell, "GatPoly", (x, self.y))})
-        columns = [(x0 + x1) / 2 for x0, x1 in sorted({(box.x0, box.x1) for box in boxes_of(cell, "Metal1", (x, self.y))
+        cell = self.devices[self.devices.want(device.kind, w=micron(3 * device.w), l=micron(device.l), ng="3")]
+        d.place(cell, x, y)
+        activ = max(boxes_of(cell, "Activ", (x, y)), key=area)
+        gates = sorted({(box.x0, box.x1) for box in boxes_of(cell, "GatPoly", (x, y))})
+        columns = [(x0 + x1) / 2 for x0, x1 in sorted({(box.x0, box.x1) for box in boxes_of(cell, "Metal1", (x, y))
                                                       if box.y0 >= activ.y0 - 1e-6})]
         top, bottom = activ.y1, activ.y0
 
@@ -146,35 +208,37 @@ class Row:
         for centre in columns[2:]:
             d.rect("Metal1", Box(centre - 0.08, bottom - 0.95, centre + 0.08, bottom))
 
+        # both pins rise in Metal4 over the strip
         for centre, net in ((columns[1], device.drain), (columns[3], device.source)):
             d.rect("Metal1", Box(centre - 0.145, bottom, centre + 0.145, top))
             via = Box(centre - 0.145, bottom, centre + 0.145, bottom + 0.5)
             d.cuts("Via1", via, 0.19, 0.22, 0.29, 0.04)
             d.rect("Metal2", via)
-            self.pins.append((net, centre, via.y1))
+            self.rising_pin(net, centre, via.y0, via.y1)
         return activ.x1
 
-    def tie(self, kind, net, x):
-        name = self.devices.want(kind, w="1u", l="1u")
-        cell = self.devices[name]
+    def tie(self, kind, net, x, y, rising):
         d = self.drawing
-        d.place(cell, x, self.y)
-        activ = max(boxes_of(cell, "Activ", (x, self.y)), key=area)
+        cell = self.devices[self.devices.want(kind, w="1u", l="1u")]
+        d.place(cell, x, y)
+        activ = max(boxes_of(cell, "Activ", (x, y)), key=area)
         pad = Box(activ.cx - 0.145, activ.y0 + 0.1, activ.cx + 0.145, activ.y1 - 0.1)
         d.cuts("Via1", pad, 0.19, 0.22, 0.29, 0.04)
         d.rect("Metal2", pad)
-        self.pins.append((net, activ.cx, pad.y1))
+        if rising:
+            self.rising_pin(net, activ.cx, pad.y0, pad.y1)
+        else:
+            self.pins.append((net, activ.cx, pad.y1, False))
         return activ.x1
 
-    def channel(self, top, risers):
-        """Metal3 tracks below the row, shared by nets whose spans do not meet; each pin drops to its track in Metal2."""
-        d = self.drawing
+    def channel(self, bottom, extra=None):
+        """Metal3 tracks upwards from bottom, shared by nets whose spans do not meet."""
         spans = defaultdict(list)
-        for net, x, _ in self.pins:
+        for net, x, _, _ in self.pins:
             spans[net].append(x)
-        for net, x in risers:
+        for net, x in (extra or {}).items():
             spans[net].append(x)
-        ends, tracks = [], {}
+        ends, index_of = [], {}
         for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
             low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
             index = next((i for i, end in enumerate(ends) if end + 0.6 < low), None)
@@ -182,13 +246,40 @@ class Row:
                 index = len(ends)
                 ends.append(high)
             ends[index] = high
-            y = top - 0.16 - index * TRACK_PITCH
-            tracks[net] = d.rect("Metal3", Box(low, y - 0.16, high, y + 0.16))
-        for net, x, pin_top in self.pins:
-            track = tracks[net]
-            d.rect("Metal2", Box(x - 0.15, track.y0, x + 0.15, pin_top))
-            d.via("Metal2", Box(x - 0.15, track.y0, x + 0.15, track.y1))
-        return tracks
+            y = bottom + 0.16 + index * TRACK_PITCH
+            self.tracks[net] = Box(low, y - 0.16, high, y + 0.16)
+        return len(ends)
+
+    def wire(self):
+        d = self.drawing
+        for track in self.tracks.values():
+            d.rect("Metal3", track)
+        for net, x, y, rising in self.pins:
+            track = self.tracks[net]
+            if rising:
+                d.rect("Metal4", Box(x - 0.15, y, x + 0.15, track.y1))
+                d.via("Metal3", Box(x - 0.15, track.y0, x + 0.15, track.y1))
+            else:
+                d.rect("Metal2", Box(x - 0.15, track.y0, x + 0.15, y))
+                d.via("Metal2", Box(x - 0.15, track.y0, x + 0.15, track.y1))
+
+    def landings(self, nets):
+        """A place near each net's pins for a Metal5 line, clear of the rising Metal4 stubs and of each other."""
+        stubs = [x for _, x, _, rising in self.pins if rising]
+        taken, found = [], {}
+        for net in nets:
+            xs = [x for name, x, _, _ in self.pins if name == net]
+            centre = (min(xs) + max(xs)) / 2
+            candidates = sorted((min(xs) - 3.0 + step * 0.05 for step in range(int((max(xs) - min(xs) + 6.0) / 0.05))),
+                                key=lambda x: abs(x - centre))
+            x = next((x for x in candidates
+                      if all(abs(x - stub) >= 0.52 for stub in stubs) and all(abs(x - other) >= LANDING_PITCH for other in taken)),
+                     None)
+            if x is None:
+                sys.exit(f"no room near the {net} pins for its Metal5 line")
+            taken.append(x)
+            found[net] = x
+        return found
 
 
 def main():
@@ -236,7 +327,8 @@ def main():
     if columns % 2:
         sys.exit("the array is drawn in tile pairs, so UNITS_PER_ROW must be even")
     placed = centroid_order(rows, columns, dict(groups), pair_pitch / 2 / row_pitch)
-    x0, y0 = 3.0, 0.0
+    x0, y0 = 0.8, 0.0
+    spine_x = x0 + 3.0
     right = x0 + (tiles // 2) * pair_pitch - 0.21
 
     def tile_x(j):
@@ -313,7 +405,7 @@ def main():
             d.rect("Metal2", Box(min(column, middle) - 0.15, landing.y0, max(column, middle) + 0.15, landing.y0 + 0.30))
             d.via("Metal2", Box(middle - 0.15, landing.y0, middle + 0.15, landing.y0 + 0.30))
         if not dummy_row:
-            d.rect("Metal2", Box(x0 - 2.0, y + width + 0.20, right, y + width + 0.60))
+            d.rect("Metal2", Box(spine_x, y + width + 0.20, right, y + width + 0.60))
         for pair in range(tiles // 2):
             centre = vdd_junction(pair)
             d.rect("Metal1", Box(centre - 0.145, y, centre + 0.145, y + width))
@@ -322,103 +414,123 @@ def main():
             d.via("Metal2", Box(centre - 0.15, landing.y0, centre + 0.15, landing.y0 + 0.30))
             d.rect("Metal2", Box(centre - 0.25, landing.y0, centre + 0.25, landing.y0 + 0.30))
 
-    # vbp spine on the left
+    # vbp spine over the left dummy column
     unit_rows = row_y[1:-1]
-    spine = d.rect("Metal3", Box(x0 - 2.0, unit_rows[0] + width + 0.2, x0 - 1.4, unit_rows[-1] + width + 0.6))
+    spine = d.rect("Metal3", Box(spine_x, unit_rows[0] + width + 0.2, spine_x + 0.6, unit_rows[-1] + width + 0.6))
     for y in unit_rows:
         d.via("Metal2", Box(spine.x0, y + width + 0.20, spine.x1, y + width + 0.60))
     d.label("Metal3", "vbp", spine.cx, spine.cy)
 
-    # n-well ties above and below, vdd bus on top, vb4 bus below
+    # n-well ties above, below and across the middle, the top one carrying the vdd bus
     top_tie_y = row_y[-1] + width + 1.1
     bottom_tie_y = row_y[0] - 0.58 - 1.5
     tie_name = devices.want("ntap1", w=micron(right - x0), l="1u")
-    for tie_y in (top_tie_y, bottom_tie_y):
-        d.place(devices[tie_name], x0, tie_y)
     middle_tie_y = row_y[middle_row] - 0.58 - 0.4 - 1.0
-    d.place(devices[tie_name], x0, middle_tie_y)
+    for tie_y in (top_tie_y, bottom_tie_y, middle_tie_y):
+        d.place(devices[tie_name], x0, tie_y)
     top_tie = Box(x0, top_tie_y, right, top_tie_y + 1.0)
     bottom_tie = Box(x0, bottom_tie_y, right, bottom_tie_y + 1.0)
     middle_tie = Box(x0, middle_tie_y, right, middle_tie_y + 1.0)
     d.rect("Metal1", Box(middle_tie.x0 + 0.1, middle_tie.y0 + 0.03, middle_tie.x1 - 0.1, middle_tie.y1 - 0.03))
-    d.stack("Metal1", "Metal3", Box(top_tie.x0 + 0.1, top_tie.y0 + 0.03, top_tie.x1 - 0.1, top_tie.y1 - 0.03))
-    vdd_bus = d.rect("Metal3", Box(x0, top_tie.y0 + 0.03, right, top_tie.y1 + 1.2))
-    d.label("Metal3", "vdd", vdd_bus.cx, vdd_bus.y1 - 0.5)
+    vdd_bus = Box(top_tie.x0 + 0.1, top_tie.y0 + 0.03, top_tie.x1 - 0.1, top_tie.y1 - 0.03)
+    d.stack("Metal1", "Metal3", vdd_bus)
+    d.label("Metal3", "vdd", vdd_bus.cx, vdd_bus.cy)
     d.via("Metal1", Box(bottom_tie.x0 + 0.1, bottom_tie.y0 + 0.03, bottom_tie.x1 - 0.1, bottom_tie.y1 - 0.03))
-    d.rect("Metal2", Box(bottom_tie.x0 - 4.0, bottom_tie.y0 + 0.03, bottom_tie.x1, bottom_tie.y1 - 0.03))
-    vb4_bus = d.rect("Metal3", Box(x0, bottom_tie.y0 - 1.4, right, bottom_tie.y0 - 0.6))
-    d.label("Metal3", "vb4", vb4_bus.cx, vb4_bus.cy)
     for pair in range(tiles // 2):
         centre = vdd_junction(pair)
         d.rect("Metal3", Box(centre - 0.15, bottom_tie.y0 + 0.03, centre + 0.15, vdd_bus.y1))
         d.via("Metal2", Box(centre - 0.15, bottom_tie.y0 + 0.03, centre + 0.15, bottom_tie.y1 - 0.03))
         d.stack("Metal1", "Metal3", Box(centre - 0.15, middle_tie.y0 + 0.03, centre + 0.15, middle_tie.y1 - 0.03))
+    well = d.rect("NWell", Box(x0 - 0.8, bottom_tie.y0 - 0.5, right + 0.8, top_tie.y1 + 0.5))
+
+    # logic, M4's reference diode and the off switch beside the array
+    reference = next(device for device in others if device.gate == device.drain and device.kind == "nmos")
+    off_switch = next(device for device in others if device.kind == "nmos" and device.drain == "vb4" and device is not reference)
+    nmos = [device for device in others if device.kind == "nmos" and device not in (reference, off_switch)]
+    pmos = [device for device in others if device.kind == "pmos"]
+    group_nets = [gate_of[group] for group in group_names]
+    joined = ["vdd", "vb4"] + group_nets
+
+    def draw_logic(target, tracks_needed):
+        """Draws the block in target's frame; returns it, its landings, the tracks it used and the local y of its well's top."""
+        logic = Logic(target, devices)
+        nmos_top = max(device.w for device in nmos + [off_switch])
+        channel_bottom = nmos_top + 1.3
+        pmos_y = channel_bottom + tracks_needed * TRACK_PITCH + 0.95
+        pmos_top = pmos_y + max(device.w for device in pmos)
+
+        # n-type row: reference and off switch first, then the gates
+        x = logic.tie("ptap1", "vss", 0.0, 0.0, True) + 0.8
+        x = logic.reference_array(reference, x, 0.0) + 0.8
+        x = logic.transistor(off_switch, x, 0.0, True) + 0.8
+        gates_start = x
+        for index, device in enumerate(nmos):
+            x = logic.transistor(device, x, 0.0, True) + 0.8
+            if index % 8 == 7:
+                x = logic.tie("ptap1", "vss", x, 0.0, True) + 0.8
+        end = logic.tie("ptap1", "vss", x, 0.0, True)
+
+        # p-type row over the gates
+        x = logic.tie("ntap1", "vdd", gates_start - 1.8, pmos_y, False) + 0.8
+        for index, device in enumerate(pmos):
+            x = logic.transistor(device, x, pmos_y, False) + 0.8
+            if index % 8 == 7:
+                x = logic.tie("ntap1", "vdd", x, pmos_y, False) + 0.8
+        end = max(end, logic.tie("ntap1", "vdd", x, pmos_y, False))
+        # the well runs the array's full height, so that the two wells merge into one rectangle
+        target.rect("NWell", Box(-1.0, pmos_y - 0.5, well.height - 1.0, pmos_top + 0.6))
+
+        landing = logic.landings(joined)
+        count = logic.channel(channel_bottom, landing)
+        return logic, landing, count, pmos_top + 0.6
+
+    # a first pass on a scratch cell counts the tracks
+    tracks_needed = 1
+    while True:
+        _, _, count, well_top = draw_logic(Turned(Drawing("scratch"), 0.0, 0.0), tracks_needed)
+        if count <= tracks_needed:
+            break
+        tracks_needed = count
+    frame = Turned(d, well.x1 + well_top, well.y0 + 1.0)
+    logic, landings, _, _ = draw_logic(frame, tracks_needed)
+    logic.wire()
+    for net in ("vss", "code0", "code1", "code2", "code3", "code4", "en_pf", "test"):
+        track = logic.tracks[net]
+        frame.label("Metal3", net, track.x0 + 0.3, track.cy)
+
+    # Metal5 lines from the block's tracks over the array, one per joined net
+    line_y = {}
+    for net in joined:
+        track, x = logic.tracks[net], landings[net]
+        frame.stack("Metal3", "Metal5", Box(x - 0.15, track.y0, x + 0.15, track.y1))
+        frame.rect("Metal4", Box(x - 0.15, track.cy - 0.25, x + 0.15, track.cy + 0.25))
+        line_y[net] = frame.point(x, 0.0)[1]
+    start = {"vdd": [vdd_junction(tiles // 2 - 1)], "vb4": [vb4_line(pair) for pair in range(tiles // 2 - 1)]}
+    for group in group_names:
+        start[gate_of[group]] = [x for (j, g), x in line_x.items() if g == group]
+    for net in joined:
+        y = line_y[net]
+        landing_x = frame.point(landings[net], logic.tracks[net].y0)[0]
+        d.rect("Metal5", Box(min(start[net]) - 0.2, y - 0.2, landing_x, y + 0.2))
+
+    # vdd and vb4 come up from their Metal3 columns
+    column = vdd_junction(tiles // 2 - 1)
+    d.stack("Metal3", "Metal5", Box(column - 0.15, line_y["vdd"] - 0.25, column + 0.15, line_y["vdd"] + 0.25))
+    low = min(unit_rows[0], line_y["vb4"] - 0.25)
+    high = max(unit_rows[-1] + width, line_y["vb4"] + 0.25)
     for pair in range(tiles // 2 - 1):
         centre = vb4_line(pair)
-        d.rect("Metal3", Box(centre - 0.15, vb4_bus.y0, centre + 0.15, unit_rows[-1] + width))
-    margin = 0.8
-    d.rect("NWell", Box(x0 - margin, bottom_tie.y0 - 0.5, right + margin, top_tie.y1 + 0.5))
+        d.rect("Metal3", Box(centre - 0.15, low, centre + 0.15, high))
+        d.stack("Metal3", "Metal5", Box(centre - 0.15, line_y["vb4"] - 0.25, centre + 0.15, line_y["vb4"] + 0.25))
+    d.label("Metal3", "vb4", vb4_line(0), unit_rows[0] + width / 2)
 
-    # group lines: Metal4 down each tile column, Metal5 across below the array
-    group_y = {group: vb4_bus.y0 - 1.2 - index * 0.9 for index, group in enumerate(group_names)}
-    riser_x = {group: tile_x(tiles - 1) + 1.2 + index * LINE_PITCH for index, group in enumerate(group_names)}
+    # group lines: Metal4 down each tile column through its group's Metal5 line
+    bottom = unit_rows[0] - 0.58
     for (j, group), x in line_x.items():
-        top = max(y for (jj, gg), y in lowest.items() if jj == j and gg == group) + 0.36
-        d.rect("Metal4", Box(x - 0.15, group_y[group] - 0.4, x + 0.15, top))
-        d.via("Metal4", Box(x - 0.15, group_y[group] - 0.4, x + 0.15, group_y[group]))
-    for group, y in group_y.items():
-        xs = [x for (j, g), x in line_x.items() if g == group] + [riser_x[group]]
-        d.rect("Metal5", Box(min(xs) - 0.15, y - 0.4, max(xs) + 0.15, y))
-
-    # logic, M4's reference diode and the off switch in one row below
-    row = Row(d, devices, min(group_y.values()) - 2.0 - max(device.w for device in others))
-    centre_x = vb4_line(tiles // 4 - 1) if (tiles // 2) % 2 == 0 else vdd_junction(tiles // 4)
-    reference = next(device for device in others if device.gate == device.drain and device.kind == "nmos")
-    nmos = [device for device in others if device.kind == "nmos" and device is not reference]
-    pmos = [device for device in others if device.kind == "pmos"]
-
-    def advance(device):
-        return device.l + 0.68 + 1.3
-
-    # the reference diode sits on the array's axis, with the n-type logic to its left and the p-type to its right
-    ties = 1 + len(nmos) // 8
-    reference_length = reference.l + 0.68 + 2 * (reference.l + 0.38)
-    x = centre_x - reference_length / 2 - sum(advance(device) for device in nmos) - 1.8 * ties
-    x = row.tie("ptap1", "vss", x) + 0.8
-    for index, device in enumerate(nmos):
-        x = row.transistor(device, x) + 0.7
-        if index % 8 == 7:
-            x = row.tie("ptap1", "vss", x) + 0.8
-    x = row.reference_array(reference, x) + 0.8
-    x = row.tie("ptap1", "vss", x) + 2.0
-    well_start = x
-    x = row.tie("ntap1", "vdd", x + 0.3) + 0.8
-    for index, device in enumerate(pmos):
-        x = row.transistor(device, x) + 0.7
-        if index % 8 == 7:
-            x = row.tie("ntap1", "vdd", x) + 0.8
-    x = row.tie("ntap1", "vdd", x) + 0.3
-    d.rect("NWell", Box(well_start - 0.3, row.y - 0.6, x + 0.3, row.y + max(device.w for device in pmos) + 0.6))
-
-    # channel, with risers to the group lines, the vb4 bus and the array's vdd
-    risers = [(gate_of[group], riser_x[group]) for group in group_names] + [("vb4", centre_x), ("vdd", x0 - 2.5)]
-    tracks = row.channel(row.y - 1.5, risers)
-    for group in group_names:
-        net = gate_of[group]
-        track, xr = tracks[net], riser_x[group]
-        d.via("Metal3", Box(xr - 0.15, track.y0, xr + 0.15, track.y1))
-        d.rect("Metal4", Box(xr - 0.15, track.y0, xr + 0.15, group_y[group]))
-        d.via("Metal4", Box(xr - 0.15, group_y[group] - 0.4, xr + 0.15, group_y[group]))
-    track = tracks["vb4"]
-    d.via("Metal3", Box(centre_x - 0.15, track.y0, centre_x + 0.15, track.y1))
-    d.rect("Metal4", Box(centre_x - 0.15, track.y0, centre_x + 0.15, vb4_bus.y1))
-    d.via("Metal3", Box(centre_x - 0.15, vb4_bus.y0, centre_x + 0.15, vb4_bus.y1))
-    track, xv = tracks["vdd"], x0 - 2.5
-    d.via("Metal3", Box(xv - 0.15, track.y0, xv + 0.15, track.y1))
-    d.rect("Metal4", Box(xv - 0.15, track.y0, xv + 0.15, bottom_tie.y1 - 0.03))
-    d.stack("Metal2", "Metal4", Box(xv - 0.15, bottom_tie.y0 + 0.03, xv + 0.15, bottom_tie.y1 - 0.03))
-    for net in ("vss", "code0", "code1", "code2", "code3", "code4", "en_pf", "test"):
-        d.label("Metal3", net, tracks[net].x0 + 0.3, tracks[net].cy)
+        y = line_y[gate_of[group]]
+        top = lowest[j, group] + 0.36
+        d.rect("Metal4", Box(x - 0.15, min(bottom, y - 0.2), x + 0.15, max(top, y + 0.2)))
+        d.via("Metal4", Box(x - 0.15, y - 0.2, x + 0.15, y + 0.2))
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     write(d, args.out)

@@ -7,9 +7,11 @@ import re
 import sys
 from pathlib import Path
 
+import gdstk
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import Devices, micron  # noqa: E402
-from wiring import Box, Drawing, boxes_of, write  # noqa: E402
+from wiring import LAYERS, Box, Drawing, boxes_of, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,8 +51,8 @@ PORTS = ["in", "out", "vdd", "vss", "vdd_sf", "vss_pf", "vb1", "vbc", "vb4", "vb
 # MIM.g allows 5625 um2 a device; a larger capacitor is drawn as equal parts in parallel
 MIM_PART_LIMIT = 5000
 GAP = 2.0
-CAP_PITCH = 43.0
-STRAP_PITCH = 4.0
+CAP_PITCH = 38.8
+JUNCTION_CONTACT = 2.315
 TRACK_PITCH = 1.6
 
 
@@ -250,6 +252,40 @@ def interleave(first, second):
     return order
 
 
+def trimmed_unit(cell, name):
+    """Copy of a two-finger unit whose outer (x) columns keep one contact, at JUNCTION_CONTACT, under a Via1 pad.
+
+    The x junction carries its current in the diffusion from one channel to the next, so its
+    contacts only serve LVS. Cutting them back keeps x's Metal1 away from the vss and out columns.
+    """
+    activ = max(boxes_of(cell, "Activ"), key=area)
+    outer = [box for box in boxes_of(cell, "Metal1") if box.y0 >= activ.y0 - 1e-6]
+    outer = [outer[0], outer[-1]]
+    drop = {LAYERS["Cont"], LAYERS["Metal1"], (LAYERS["Metal1"][0], 2)}
+    unit = gdstk.Cell(name)
+    kept = 0
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+        on_outer = any(column.x0 - 1e-6 <= centre[0] <= column.x1 + 1e-6 for column in outer)
+        if on_outer and (polygon.layer, polygon.datatype) in drop:
+            if (polygon.layer, polygon.datatype) == LAYERS["Cont"] and abs(centre[1] - JUNCTION_CONTACT) < 0.01:
+                kept += 1
+                unit.add(polygon.copy())
+            continue
+        unit.add(polygon.copy())
+    if kept != 2:
+        sys.exit(f"{cell.name} has no contact centred {JUNCTION_CONTACT} um up its outer columns")
+    number, datatype = LAYERS["Metal1"]
+    for column in outer:
+        unit.add(gdstk.rectangle((column.cx - 0.145, JUNCTION_CONTACT - 0.16), (column.cx + 0.145, JUNCTION_CONTACT + 0.16),
+                                 layer=number, datatype=datatype))
+    for label in cell.labels:
+        if not any(column.x0 - 1e-6 <= label.origin[0] <= column.x1 + 1e-6 for column in outer):
+            unit.add(label.copy())
+    return unit
+
+
 def substrate_tie(drawing, devices, x, y, length):
     """A ptap1 PCell, length by 1 um, at (x, y); returns its active area."""
     cell = devices[devices.want("ptap1", w=micron(length), l="1u")]
@@ -294,13 +330,14 @@ def main():
     devices.make()
     d = Drawing("lna_core")
     cell = {key: devices[name] for key, name in names.items()}
+    trimmed = {kind: trimmed_unit(cell[kind], f"{names[kind]}_trimmed") for kind in ("input", "cascode")}
 
-    # feedback capacitor: parts side by side on one Metal5 plate (fb), top plates bridged in TopMetal1 (in)
+    # feedback capacitor: parts stacked on one Metal5 plate (fb), top plates joined across the gap in TopMetal1 (in)
     count, width, length = capacitor_parts(SIZES["xc_feedback"])
-    feedback = [Capacitor(d, cell["xc_feedback"], 0.6 + k * (width + GAP), 0.6) for k in range(count)]
-    fb_plate = d.rect("Metal5", Box(0, 0, feedback[-1].bottom.x1, feedback[0].bottom.y1))
-    for left, right in zip(feedback, feedback[1:]):
-        d.rect("TopMetal1", Box(left.top.x1 - 1.0, left.top.y0, right.top.x0 + 1.0, left.top.y1))
+    feedback = [Capacitor(d, cell["xc_feedback"], 0.6, 0.6 + k * (length + GAP)) for k in range(count)]
+    fb_plate = d.rect("Metal5", Box(0, 0, feedback[0].bottom.x1, feedback[-1].bottom.y1))
+    for lower, upper in zip(feedback, feedback[1:]):
+        d.rect("TopMetal1", Box(lower.top.x0, lower.top.y1 - 1.0, lower.top.x1, upper.top.y0 + 1.0))
     islands_x = fb_plate.x1 + 0.8
 
     # left edge of the active block: vss spine, then the risers of vb1, vbc and vb5
@@ -314,59 +351,67 @@ def main():
     chain_x = block_x + 5.6
     chain_x1 = chain_x + chain_width
     tie = substrate_tie(d, devices, chain_x, 0.6, chain_width)
-    d.stack("Metal1", "Metal4", Box(tie.x0 + 0.1, tie.y0 + 0.03, tie.x1 - 0.1, tie.y1 - 0.03))
-    ground = d.rect("Metal4", Box(block_x, 0, chain_x1, tie.y1 - 0.03))
+    ground = Box(tie.x0 + 0.1, tie.y0 + 0.03, tie.x1 - 0.1, tie.y1 - 0.03)
+    d.via("Metal1", ground)
+    d.rect("Metal2", Box(block_x, ground.y0, ground.x1, ground.y1))
+    d.stack("Metal2", "Metal4", Box(block_x, ground.y0, block_x + 2.0, ground.y1))
+    d.label("Metal2", "vss", ground.cx, ground.cy)
 
     # input and cascode units, alternating, each junction a shared x column
-    chain_y = tie.y1 + 0.6 + 2.4 + 0.22
+    chain_y = tie.y1 + 1.1
     units = []
     for index, kind in enumerate(chain_units):
-        units.append((kind, Mos(d, cell[kind], chain_x + index * (unit_width - 0.30), chain_y)))
+        units.append((kind, Mos(d, trimmed[kind], chain_x + index * (unit_width - 0.30), chain_y)))
     columns = unique(column for _, unit in units for column in unit.columns)
     junctions = [column for column in columns if any(math.isclose(column.x0, unit.columns[0].x0) or math.isclose(column.x0, unit.columns[-1].x0) for _, unit in units)]
     sources = [unit.columns[1] for kind, unit in units if kind == "input"]
     drains = [unit.columns[1] for kind, unit in units if kind == "cascode"]
-    for _, unit in units:
-        unit.widen(d)
-    for kind, unit in units:
-        bar = unit.gate_bar(d, "bottom" if kind == "input" else "top")
-        d.cuts("Via1", bar, 0.19, 0.22, 0.29, 0.05)
     lead = units[0][1]
     top_edge, bottom_edge = lead.activ.y1, lead.activ.y0
-    in_bus = d.rect("Metal2", Box(islands_x, tie.y1 + 0.6, chain_x1, bottom_edge - 0.22))
-    d.rect("Metal1", Box(chain_x, bottom_edge - 0.62, chain_x1, bottom_edge - 0.22))
-    vbc_bus = d.rect("Metal2", Box(riser_x["vbc"], top_edge + 0.22, chain_x1, top_edge + 2.62))
-    d.rect("Metal1", Box(chain_x, top_edge + 0.22, chain_x1, top_edge + 0.62))
-    band = (finger - 0.6 - 2 * 0.4) / 3
-    vss_stripe = lead.stripe(d, sources, bottom_edge + 0.3, bottom_edge + 0.3 + band, chain_x, chain_x1)
-    lead.stripe(d, junctions, vss_stripe.y1 + 0.4, vss_stripe.y1 + 0.4 + band, chain_x, chain_x1)
-    out_stripe = lead.stripe(d, drains, vss_stripe.y1 + 0.8 + band, top_edge - 0.3, chain_x, chain_x1)
-    out_bus = d.rect("Metal2", Box(chain_x, vbc_bus.y1 + 0.6, chain_x1 + 2.6, vbc_bus.y1 + 3.0))
 
-    # straps over the chain: out up to the out bus, vss down to the tie
-    strap_count = max(1, int((chain_width - 1.0) // STRAP_PITCH))
-    for index in range(strap_count):
-        left = chain_x + 0.8 + index * STRAP_PITCH
-        d.rect("Metal3", Box(left, out_stripe.y0, left + 2.0, out_bus.y1))
-        d.via("Metal2", Box(left, out_stripe.y0, left + 2.0, out_stripe.y1))
-        d.via("Metal2", Box(left, out_bus.y0, left + 2.0, out_bus.y1))
-        d.rect("Metal3", Box(left, tie.y0, left + 2.0, vss_stripe.y1))
-        d.via("Metal2", Box(left, vss_stripe.y0, left + 2.0, vss_stripe.y1))
+    # Metal2: the vss stripe low, the x line at the kept contact, a strap up from every drain
+    vss_stripe = lead.stripe(d, sources, bottom_edge + 0.3, bottom_edge + 1.5, chain_x, chain_x1)
+    lead.stripe(d, junctions, chain_y + JUNCTION_CONTACT - 0.145, chain_y + JUNCTION_CONTACT + 0.145, chain_x, chain_x1)
+    out_taps = Box(chain_x, bottom_edge + 3.1, chain_x1, top_edge - 0.3)
+    for column in sources:
+        d.rect("Metal1", Box(column.cx - 0.145, vss_stripe.y0, column.cx + 0.145, vss_stripe.y1))
+    for column in drains:
+        d.rect("Metal1", Box(column.cx - 0.145, out_taps.y0, column.cx + 0.145, out_taps.y1))
+        d.cuts("Via1", Box(column.cx - 0.145, out_taps.y0, column.cx + 0.145, out_taps.y1), 0.19, 0.22, 0.29, 0.04)
+
+    # gates: vbc on one Metal1 strip above, in on a narrow Metal5 bus below
+    in_pads = []
+    for kind, unit in units:
+        bar = unit.gate_bar(d, "bottom" if kind == "input" else "top")
+        if kind == "input":
+            in_pads.append(Box(bar.cx - 0.21, bar.y0, bar.cx + 0.21, bar.y1))
+            d.stack("Metal1", "Metal5", in_pads[-1])
+    vbc_strip = d.rect("Metal1", Box(riser_x["vbc"], top_edge + 0.22, chain_x1, top_edge + 0.62))
+    in_bus = d.rect("Metal5", Box(islands_x, in_pads[0].y0, in_pads[-1].x1, in_pads[0].y1))
+
+    # straps: out up to the out bus, vss down to the rail between the input gate pads
+    out_bus = d.rect("Metal2", Box(chain_x, vbc_strip.y1 + 1.0, chain_x1 + 1.6, vbc_strip.y1 + 2.2))
+    for column in drains:
+        d.rect("Metal2", Box(column.cx - 0.2, out_taps.y0, column.cx + 0.2, out_bus.y1))
+    cascodes = [unit for kind, unit in units if kind == "cascode"]
+    for unit in cascodes[::2]:
+        d.rect("Metal2", Box(unit.activ.cx - 0.4, ground.y0, unit.activ.cx + 0.4, vss_stripe.y1))
 
     # input: the bus runs left to an island under the feedback capacitor's top plate
-    in_island = Box(islands_x, in_bus.y1 - ISLAND, islands_x + ISLAND, in_bus.y1)
-    d.stack("Metal2", "TopMetal1", in_island)
+    in_island = Box(islands_x, in_bus.y0, islands_x + ISLAND, in_bus.y0 + ISLAND)
+    d.via("Metal5", in_island)
     d.rect("TopMetal1", Box(feedback[-1].top.x1 - 1.0, in_island.y0, in_island.x1, in_island.y1))
-    d.label("Metal2", "in", chain_x + 2.0, in_bus.cy)
+    d.label("Metal5", "in", in_bus.cx, in_bus.cy)
 
     # Rb from the input bus up to the vb1 riser
-    bias = Resistor(d, cell["xr_bias"], riser_x["vb1"], in_bus.y0 + 0.63)
-    bias.pad(d, "bottom")
+    lowest_head = min(boxes_of(cell["xr_bias"], "Metal1"), key=lambda box: box.y0)
+    bias = Resistor(d, cell["xr_bias"], riser_x["vb1"], in_bus.y0 + 0.2 - lowest_head.y0)
+    d.stack("Metal1", "Metal5", bias.bottom)
     d.stack("Metal1", "Metal4", bias.top)
 
     # vbc: the cascode gate bus up its riser
-    d.stack("Metal2", "Metal4", Box(riser_x["vbc"], vbc_bus.y0, riser_x["vbc"] + 1.0, vbc_bus.y1))
-    d.label("Metal2", "vbc", chain_x + 2.0, vbc_bus.cy)
+    d.stack("Metal1", "Metal4", Box(riser_x["vbc"], vbc_strip.y0, riser_x["vbc"] + 1.0, vbc_strip.y1))
+    d.label("Metal1", "vbc", chain_x + 2.0, vbc_strip.cy)
 
     # load: RL on the out bus, vdd plate on its top head
     load_x = chain_x1 - 2.0 - SIZES["xr_load"]["w"]
@@ -444,63 +489,72 @@ def main():
     d.rect("Metal3", Box(follower_gate.top.x0, follower_gate.top.y0, follower_gate.top.x1, g3_pad.y1))
     block_top = max(top_tie.y1, follower_gate.top.y1)
 
-    # channel between the rows: Metal3 tracks for vss, vb5, vbc and vb1
-    channel_y = max(fb_plate.y1, block_top + 1.6) + 0.6
-    track_y = {net: channel_y + index * TRACK_PITCH for index, net in enumerate(("vss", "vb5", "vbc", "vb1"))}
-    cap_y = track_y["vb1"] + 1.0 + 1.2
+    # lines over the block, four levels of Metal3; nets on one level do not meet
+    level = {"vss": 0, "vb1": 0, "g3": 0, "vbc": 1, "vb5": 2, "g4": 3}
+    track_y = {net: block_top + 0.6 + index * TRACK_PITCH for net, index in level.items()}
+    g_y = {net: track_y[net] for net in ("g3", "g4")}
 
-    # top row: the three bypass capacitors over Cfb, Cg3 and Cg4 over the block
-    bypass = {net: Capacitor(d, cell[key], 5.4 + index * CAP_PITCH, cap_y)
-              for index, (net, key) in enumerate((("vb1", "xc_bias_bypass"), ("vbc", "xc_cascode_bypass"), ("vb5", "xc_sink_bypass")))}
-    follower_cap = Capacitor(d, cell["xc_follower"], block_x + 5.0, cap_y)
-    pf_cap = Capacitor(d, cell["xc_pf"], block_x + 5.0 + CAP_PITCH, cap_y)
+    # vb5's bypass capacitor beside the chain, clear of the out riser
+    out_riser = Box(chain_x1 + 0.6, out_bus.y0, chain_x1 + 1.6, out_bus.y1)
+    sink_bypass = Capacitor(d, cell["xc_sink_bypass"], out_riser.x1 + 0.8 + ISLAND + 0.8 + 0.6, 0.6)
 
-    # bias nets: island left of each bypass capacitor, down to its track, along to its riser
-    risers_from = {"vb1": bias.top.y0, "vbc": vbc_bus.y0, "vb5": vb5_pad.y0}
-    for net, capacitor in bypass.items():
-        island = top_plate_tap(d, capacitor, "left", capacitor.bottom.y0 + 0.6)
+    # top row: the bypass capacitors of vb1 and vbc next to Cfb, then Cg3 over the out riser and Cg4
+    cap_y = max(max(track_y.values()) + 1.0, sink_bypass.bottom.y1 + 0.8) + 0.8 + ISLAND + 0.8 + 0.6
+    row_x = fb_plate.x1 + 4.6
+    bypass = {net: Capacitor(d, cell[key], row_x + index * CAP_PITCH, cap_y)
+              for index, (net, key) in enumerate((("vb1", "xc_bias_bypass"), ("vbc", "xc_cascode_bypass")))}
+    follower_cap = Capacitor(d, cell["xc_follower"], row_x + 2 * CAP_PITCH, cap_y)
+    pf_cap = Capacitor(d, cell["xc_pf"], row_x + 3 * CAP_PITCH, cap_y)
+
+    # bias nets: island by each bypass capacitor, to its track, along to its riser
+    risers_from = {"vb1": bias.top.y0, "vbc": vbc_strip.y0, "vb5": vb5_pad.y0}
+    islands = {"vb1": top_plate_tap(d, bypass["vb1"], "below", bypass["vb1"].bottom.x0 + 4.0 + ISLAND),
+               "vbc": top_plate_tap(d, bypass["vbc"], "below", bypass["vbc"].bottom.x0 + 1.0)}
+    islands["vb5"] = top_plate_tap(d, sink_bypass, "left", sink_bypass.bottom.y0 + 8.0)
+    for net, island in islands.items():
         y = track_y[net]
         d.rect("Metal4", Box(island.x0 + 1.2, y, island.x0 + 2.2, island.y1))
         d.via("Metal3", Box(island.x0 + 1.2, y, island.x0 + 2.2, y + 1.0))
-        d.rect("Metal3", Box(island.x0 + 1.2, y, riser_x[net] + 1.0, y + 1.0))
+        d.rect("Metal3", Box(island.x0 + 2.2, y, riser_x[net], y + 1.0))
         d.rect("Metal4", Box(riser_x[net], risers_from[net], riser_x[net] + 1.0, y + 1.0))
         d.via("Metal3", Box(riser_x[net], y, riser_x[net] + 1.0, y + 1.0))
-    d.label("Metal3", "vb1", riser_x["vb1"] - 4.0, track_y["vb1"] + 0.5)
+    d.label("Metal3", "vb1", riser_x["vb1"] + 0.5, track_y["vb1"] + 0.5)
     d.label("Metal4", "vb5", riser_x["vb5"] + 0.5, fb_bus.y1 + 2.0)
 
-    # vss: bypass bottom plates bridged, a tab to the vss track, the spine down to the rail
-    plates = list(bypass.values())
-    for left, right in zip(plates, plates[1:]):
-        d.rect("Metal5", Box(left.bottom.x1 - 0.4, left.bottom.y1 - 4.0, right.bottom.x0 + 0.4, left.bottom.y1 - 0.6))
-    vss_pad = bottom_plate_tab(d, plates[-1], "right", plates[-1].bottom.y0 + 0.6)
+    # vss: the two bypass plates bridged, a tab to the vss track, the spine down to the rail
+    left, right = bypass["vb1"], bypass["vbc"]
+    d.rect("Metal5", Box(left.bottom.x1 - 0.4, left.bottom.y1 - 4.0, right.bottom.x0 + 0.4, left.bottom.y1 - 0.6))
+    vss_pad = bottom_plate_tab(d, left, "below", left.bottom.x0 + 1.0)
     y = track_y["vss"]
     d.rect("Metal4", Box(vss_pad.x0 + 1.2, y, vss_pad.x0 + 2.2, vss_pad.y1))
     d.via("Metal3", Box(vss_pad.x0 + 1.2, y, vss_pad.x0 + 2.2, y + 1.0))
     d.rect("Metal3", Box(vss_pad.x0 + 1.2, y, block_x + 2.0, y + 1.0))
     d.rect("Metal3", Box(block_x, 0, block_x + 2.0, y + 1.0))
     d.rect("Metal4", Box(block_x, 0, block_x + 2.0, top_tie.y1))
-    d.via("Metal3", Box(block_x, 0, block_x + 2.0, ground.y1))
-    d.label("Metal4", "vss", ground.cx, ground.cy)
 
-    # out: riser from the out bus to an island under Cg4; Cg3's top plate bridged to Cg4's
-    out_riser = Box(chain_x1 + 0.6, out_bus.y0, chain_x1 + 2.6, out_bus.y1)
+    # vb5's bypass plate on the ground rail
+    sink_ground = Box(sink_bypass.bottom.x0 + 0.6, ground.y0, sink_bypass.bottom.x0 + 0.6 + ISLAND, ground.y1)
+    d.rect("Metal2", Box(ground.x1, ground.y0, sink_ground.x1, ground.y1))
+    d.stack("Metal2", "Metal5", sink_ground)
+
+    # out: riser from the out bus to an island under Cg3; Cg3's top plate bridged to Cg4's
     d.stack("Metal2", "Metal4", out_riser)
-    out_island = top_plate_tap(d, pf_cap, "below", chain_x1 + 0.1)
+    out_island = top_plate_tap(d, follower_cap, "below", chain_x1 + 0.1)
     d.rect("Metal4", Box(out_riser.x0, out_riser.y0, out_riser.x1, out_island.y1))
     d.rect("TopMetal1", Box(follower_cap.top.x1 - 1.0, follower_cap.top.y0, pf_cap.top.x0 + 1.0, follower_cap.top.y1))
 
-    # g3 up to Cg3's bottom plate
-    g3_tab = bottom_plate_tab(d, follower_cap, "below", g3_pad.x0 - 1.0)
-    d.rect("Metal4", Box(g3_pad.x0, g3_pad.y0, g3_pad.x1, g3_tab.y1))
+    # g3 and g4: up from the pads, along their lines, up to the bottom plates
     d.stack("Metal3", "Metal4", g3_pad)
-
-    # g4 up past the devices and across to Cg4's bottom plate
-    g4_tab = bottom_plate_tab(d, pf_cap, "below", pf_cap.bottom.x0 + 1.0)
     d.stack("Metal2", "Metal4", g4_pad)
-    g4_y = block_top + 0.6
-    d.rect("Metal4", Box(g4_pad.x0, g4_pad.y0, g4_pad.x1, g4_y + 1.0))
-    d.rect("Metal4", Box(g4_pad.x0, g4_y, g4_tab.x0 + 1.0, g4_y + 1.0))
-    d.rect("Metal4", Box(g4_tab.x0, g4_y, g4_tab.x0 + 1.0, g4_tab.y1))
+    tabs = {"g3": bottom_plate_tab(d, follower_cap, "below", follower_cap.bottom.x1 - 0.6 - ISLAND),
+            "g4": bottom_plate_tab(d, pf_cap, "below", pf_cap.bottom.x0 + 1.0)}
+    for net, pad in (("g3", g3_pad), ("g4", g4_pad)):
+        y, tab = g_y[net], tabs[net]
+        d.rect("Metal4", Box(pad.x0, pad.y0, pad.x0 + 1.0, y + 1.0))
+        d.via("Metal3", Box(pad.x0, y, pad.x0 + 1.0, y + 1.0))
+        d.rect("Metal3", Box(pad.x0, y, tab.x0 + 1.0, y + 1.0))
+        d.via("Metal3", Box(tab.x0, y, tab.x0 + 1.0, y + 1.0))
+        d.rect("Metal4", Box(tab.x0, y, tab.x0 + 1.0, tab.y1))
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     write(d, args.out)

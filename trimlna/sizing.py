@@ -27,7 +27,8 @@ DESIGN = {
     "cfb": (77.46, 77.46),
     "cg3": (36.51, 36.51),
     "cg4": (36.51, 36.51),
-    "wire": {"in": 20e-15, "out": 20e-15, "fb": 15e-15},
+    # wiring of the drawn core to every other net, from its extraction
+    "wire": {"in": 46e-15, "out": 72e-15, "fb": 89e-15},
     "load": 150e-15,
     "source": 50.0,
     # constant-gm loop of M1 fingers: unit, K, its rppd, PMOS mirror device

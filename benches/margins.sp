@@ -1,0 +1,43 @@
+TheTrimLNA saturation margins of the stacked devices, TEST high so that the replicas conduct
+.include $ROOT/benches/include/lna.inc
+.include $ROOT/benches/include/code.inc
+.param testing=1
+
+vrf rf_source 0 0
+rrf rf_source rf_block 50
+cblock rf_block rf_in 1n
+
+.control
+op
+
+* Vds - Vdsat in mV, core
+let m1_mv = (v(xdut.xcore.x) - @n.xdut.xcore.xm_input.nsg13_lv_nmos[vdss]) * 1000
+let m2_mv = (v(rf_out) - v(xdut.xcore.x) - @n.xdut.xcore.xm_cascode.nsg13_lv_nmos[vdss]) * 1000
+let m3_mv = (vdd - v(xdut.xcore.s3) - @n.xdut.xcore.xm_follower.nsg13_lv_nmos[vdss]) * 1000
+let m4_mv = (v(xdut.xcore.fb) - @n.xdut.xcore.xm_pf.nsg13_lv_nmos[vdss]) * 1000
+let sink_mv = (v(xdut.xcore.fb) - v(xdut.xcore.s5) - @n.xdut.xcore.xm_sink.nsg13_lv_nmos[vdss]) * 1000
+
+* replicas
+let follower3_mv = (v(xdut.xreplica.follower3) - v(xdut.xreplica.source3) - @n.xdut.xreplica.xm_follower3.nsg13_lv_nmos[vdss]) * 1000
+let follower4_mv = (v(xdut.xreplica.follower4) - v(xdut.xreplica.source4) - @n.xdut.xreplica.xm_follower4.nsg13_lv_nmos[vdss]) * 1000
+let pf3_mv = (v(xdut.xreplica.fb3) - @n.xdut.xreplica.xm_pf3.nsg13_lv_nmos[vdss]) * 1000
+let pf4_mv = (v(xdut.xreplica.fb4) - @n.xdut.xreplica.xm_pf4_a.nsg13_lv_nmos[vdss]) * 1000
+let sink3_mv = (v(xdut.xreplica.fb3) - v(xdut.xreplica.sink3) - @n.xdut.xreplica.xm_sink3.nsg13_lv_nmos[vdss]) * 1000
+
+* bias feeds from vbp
+let vbc_source_mv = (vdd - v(xdut.vbc) - abs(@n.xdut.xbias.xm_vbc_source.nsg13_lv_pmos[vdss])) * 1000
+let vb1_source_mv = (vdd - v(xdut.vb1) - abs(@n.xdut.xbias.xm_vb1_source.nsg13_lv_pmos[vdss])) * 1000
+let vb5_source_mv = (vdd - v(xdut.vb5) - abs(@n.xdut.xbias.xm_vb5_source.nsg13_lv_pmos[vdss])) * 1000
+
+* a DAC base unit, on at every code
+let dac_unit_mv = (vdd - v(xdut.xdac.s_base_0) - abs(@n.xdut.xdac.xm_unit_base_0.nsg13_lv_pmos[vdss])) * 1000
+
+let fb_mv = v(xdut.xcore.fb) * 1000
+let x_mv = v(xdut.xcore.x) * 1000
+let out_mv = v(rf_out) * 1000
+compose stacked values m1_mv m2_mv m3_mv m4_mv sink_mv follower3_mv follower4_mv pf3_mv pf4_mv sink3_mv dac_unit_mv
+let least_mv = vecmin(stacked)
+print m1_mv m2_mv m3_mv m4_mv sink_mv follower3_mv follower4_mv pf3_mv pf4_mv sink3_mv dac_unit_mv
+print vbc_source_mv vb1_source_mv vb5_source_mv fb_mv x_mv out_mv least_mv
+.endc
+.end
