@@ -58,7 +58,7 @@ pytest: all
 
 # every configuration in signoff/, each judged whole
 signoff: all
-	status=0; for config in signoff/*.toml; do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -71,7 +71,7 @@ run: all
 	mkdir -p build
 	rm -f build/run.log
 	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 2>&1 | tee -a build/run.log; done
-	@echo; echo "Rows at typical (schematic):"; grep '^row ' build/run.log
+	@echo; echo "Rows at typical (core and DAC extracted):"; grep '^row ' build/run.log
 	@! grep -q 'not measured' build/run.log
 
 # each block's shortest bench at the crossings of supply, temperature and passives, outside CI;

@@ -108,18 +108,21 @@ With TEST asserted the replicas compare a copy of I_D3 against a copy of 2 I_D4:
 
 - the I_D3 branch is a copy of M3 and R3s feeding copies of M4 and of the sink,
   into ten rppd units in parallel (R3);
-- the I_D4 branch is two copies of M4 under a 14/16 copy of M3, into nine units
-  in parallel (R4).
+- the I_D4 branch is two copies of M4 under a copy of M3, into nine units in
+  parallel (R4).
 
 The copies of M3 hold the replica drains at a copy of fb, so the replicas carry
-the core's currents at the core's own drain voltages. The branches balance when
+the core's currents at the core's own drain voltages. Each copy is 18 fingers of M3
+with R3s scaled to match: the lower density makes up for the 0.3 V less Vds that the
+loads and switches leave it, and the copies of fb sit within 5 mV of fb at tt. The branches balance when
 2 I_D4 R4 = I_D3 R3, that is at I_D4/I_D3 = r0 = 0.45, set by the ratio of equal
 resistor units. Each branch drops 0.25 V, which gives 1.35 mV at the comparator
 for one code. PMOS switches between the loads and the copies of M3 open both
 branches with TEST low. The comparator (a five-transistor OTA, a mirror gain
 stage and a NOR gated by TEST) compares vr3 with vr4, the kit's flip-flop samples
 its decision, and the SAR logic sets one bit every 8 cycles of the 10 MHz tester
-clock.
+clock. The logic resets to code 16 and holds its code
+while TEST is low, so a part that is never trimmed runs at the nominal ratio.
 
 Budgets
 -------
@@ -138,14 +141,17 @@ M1, M2 Vds - Vdsat                          103, 247  98, 97 mV      ss_hot
 fb at code 31                               0.49 V    0.35 V         ss_cold
 M4 Vds - Vdsat at code 31                   288 mV    122 mV         ss_hot
 sink Vds - Vdsat at code 31                 283 mV    120 mV         ss_hot
-power                                       11.0 mW                  tt only
+power, sizing currents                      11.0 mW                  tt only
 NF estimate                                 4.1 dB    4.3 dB         ss_hot
 trim error, 3.2 sigma                       4.9 %                    tt
 ==========================================  ========  =============  ===========
 
 The sizing script solves the bias loop on the tables and reads its unit current
 about 10 % below the transistor operating point (104 against 115 uA at tt), so
-its currents are a little low throughout. The benches are the figures.
+its currents are a little low throughout. The benches are the figures: the power
+bench reads 12.6 mW at tt, and ``make margins`` prints Vds - Vdsat of every
+stacked device from the operating point (62 mV at least over the sign-off corners,
+the sink at ss_hot and code 31).
 
 Trim error. The search balances I4b = r0 (I4a + I5a) in the replicas, so the core
 ratio moves by -(e4b - r0 e4a) + (1 - r0) e5a, where e are the relative current
@@ -154,6 +160,13 @@ errors of the copies against the core. The random terms add in quadrature at
 gives 1.15 % sigma, the copy of M4 in the I_D3 branch 0.6 %, the sink 0.4 % and
 the comparator offset (0.8 mV against 1.35 mV a code) 0.44 %. Core M4's own area is
 the largest term, and it cannot grow without loading the output.
+
+Layout. The core and the DAC are drawn, and the sign-off rows simulate them
+extracted. The wiring adds about 46 fF on in, 89 fF on fb (mostly Cfb's bottom
+plate) and 72 fF on out, which costs about 1 dB of S11 and 0.7 dB of gain at 3 GHz
+against the schematic. M1 and M2 are interleaved 5 um fingers that share the x
+junctions, and the DAC units with M4's reference diode form a common-centroid
+array with dummies.
 
 Tone level. The locked rows use -30 dBm a tone. IIP3 is also printed with
 -20 dBm tones, with the improvement and the IM3 slope beside it, because the

@@ -23,15 +23,15 @@ Findings on the architecture
      - M4 driven from the cascode node keeps pulling on fb with the output shorted,
        so the input conductance turns negative (least K 0.36 at tt, 0.11 at ff_cold).
      - blocks stability
-     - M4's gate is coupled from the load tap at k = 0.75, so a loaded output
-       silences M4 too.
+     - M4's gate is coupled from the output (first from a load tap at k = 0.75,
+       now from the output itself), so a loaded output silences M4 too.
      - stability row at codes 0 and 31, every corner; planted fault
        ``cg4_from_cascode`` (K falls to 0.55 at tt in a signoff sim run of the stability bench on a patched copy, schematic)
    * - 2
      - Two close high-pass corners in the loop (Cg3 with Rg3, Cfb with 1/gm3) make
        the feedback positive between 10 and 100 MHz.
      - blocks stability
-     - Cg3 and Cg4 are 2 pF with 97 kohm (0.8 MHz), and Rb is 500 ohm.
+     - Cg3 and Cg4 are 2 pF with 97 kohm (0.8 MHz), and Rb is 700 ohm.
      - stability row from 10 MHz
    * - 3
      - An on-chip input block of 2 pF gives S11 near -1 dB at 0.4 GHz, and a small
@@ -120,3 +120,157 @@ Cases from the second reading
        clock running, every corner (sign-off run, schematic). 0.19 uA at tt, mostly the clocked flip-flop.
      - Fixed: own row ``standby`` (at most 1 uA), and the comparator's output is
        held at vss by a NOR with the inverted TEST.
+
+Review of the first cut
+-----------------------
+
+The first landed circuit was reviewed on its sign-off run and on a few benches at
+other tone levels (findings 11 to 20 of the project's review record). The table
+gives what each finding changed and where it is covered now. Figures come from the
+runs named: the sign-off run is `make test` (core and DAC extracted, every corner),
+the schematic run is `signoff sim` of the bench named with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, with its figure
+   * - 11
+     - I_D1 ran from 5.5 to 10.3 mA over the corners, and gain was 8.65 dB at
+       ss_hot.
+     - M1 is biased by a constant-gm loop of its own fingers with an rppd
+       reference like RL, so gm1 RL holds within 3 %.
+     - gain row: @GAIN_SCH@ dB on the schematic, @GAIN_EXT@ dB extracted (open,
+       failure notes, Drawn core)
+   * - 12
+     - M3 at gm/ID 3.9 put fb at 0.16 V at ss_hot, and M4 below its Vdsat at code 31.
+     - M3 at gm/ID near 7 with a 29.5-ohm source resistor, M4 at gm/ID near 10,
+       a degenerated sink. The sizing script prints every margin.
+     - ``make margins`` (schematic): least stacked margin @MARGIN@ mV at the
+       sign-off corners; iip3_improvement row @IMPR@ dB
+   * - 13
+     - NF 4.67 dB at tt and 5.16 dB at ss_hot.
+     - M3 and M4 at lower gm for the same cancellation, k = 1, Rb 700 ohm.
+     - nf row: @NF_EXT@ dB extracted
+   * - 14
+     - The trim added error: 7.45 % trimmed against 3.6 % untrimmed.
+     - Replicas are whole fingers of the devices they copy, two M4 copies, loads
+       of equal rppd units; 4.81 % at 3.2 sigma in the sizing script.
+     - ratio_mismatch row: @MISMATCH@ % at worst over 40 samples
+   * - 15
+     - IIP3 moved with the tone level, and the IM3 slope was far from 3.
+     - Own rows with -20 dBm tones print IIP3, the improvement and the slope.
+     - iip3_20dbm row: @IIP3_20@ dBm at worst, slope @SLOPE@
+   * - 16
+     - A held code drifted by 11.5 %, and the search ended on code 31 at ff_cold.
+     - I_D4 and the sink come from the same reference through PMOS mirrors.
+     - held_ratio row: @HELD@ % at worst; code_low and code_high rows: codes
+       @CODES@
+   * - 17
+     - Input capacitance of 0.80 pF left S11 0.6 dB of margin before extraction.
+     - Aimed at -9 dB on the schematic; the drawn core was redrawn for less wiring
+       on in.
+     - s11 row: @S11_SCH@ dB on the schematic, @S11_EXT@ dB extracted (open)
+   * - 18
+     - The planted patch's comment named the load tap.
+     - The patch's comment says what the patched line does.
+     - read in ``tests/faults/cg4_from_cascode.patch``
+   * - 19
+     - .ci/run stopped when Icarus was missing.
+     - .ci/run installs iverilog from the distribution.
+     - .ci/run on a fresh clone with an empty HOME
+   * - 20
+     - The crossings were harder than the four corners.
+     - The re-balance was sized with the crossings in view; ``make crossings``
+       runs them outside CI.
+     - The crossings page, with each miss in the pending list
+
+Review of the re-balanced architecture
+--------------------------------------
+
+Before the netlists changed, a reviewer who had only the specification and the
+architecture page worked cases on paper and with small benches of their own, with
+sizes of their own choosing where the page gave none. The findings below give the
+reviewer's case, what the project's own circuit shows, and what was done.
+Margins come from ``make margins`` (schematic, codes 0 and 31, the four sign-off
+corners and the three crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case worked by the reviewer
+     - Severity
+     - What the circuit shows, and the fix
+     - Covered by
+   * - 21
+     - The residual second-order current at r0 = 0.45 ran from -12 to +32 % of
+       its value with I_D4 off over corners and supply, largest hot, so the
+       improvement could fall near 5 dB at ss and ff hot.
+     - threatens iip3_improvement
+     - The iip3 bench gives @IMPR@ dB at worst over the sign-off corners. The hot
+       crossings are on the crossings page.
+     - iip3_improvement row; ``make crossings``
+   * - 22
+     - M3's cubic term alone limits IIP3 to -1.9 to -5.2 dBm.
+     - threatens iip3
+     - IIP3 after trim is @IIP3@ dBm at worst.
+     - iip3 row
+   * - 23
+     - fb at ss_cold, 1.08 V and code 31 comes to 0.25 V once M3's body effect is
+       counted, which would leave the sink and M4 little margin.
+     - threatens ratio at 1.08 V
+     - fb is 328 mV there, and the sink keeps 126 mV (M3 is 28.8 by 0.22 um). The
+       gm/ID tables have a Vsb axis.
+     - ``make margins``
+   * - 24
+     - At transistor currents M2 keeps about 14 mV at ss_hot, and the PMOS that
+       feeds vbc leaves saturation at 1.08 V.
+     - threatens gain and iip3 at ss_hot
+     - M2 keeps 95 mV and M1 67 mV at ss_hot. The vbc feed is 59 mV into triode at
+       ss_hot and at its edge at ss_cold, so vbc and with it x fall by about 44 mV.
+       M1 keeps its margin, so the feed is left as it is and listed as open.
+     - ``make margins``; pending item ``vbc_feed``
+   * - 25
+     - With Rb of 10 kohm, K falls to 0.41 near 21 MHz.
+     - threatens stability
+     - Rb is 700 ohm; K is @K@ at worst from 10 MHz at codes 0 and 31.
+     - stability row
+   * - 26
+     - A held code drifts by up to 3 % with supply and temperature.
+     - threatens held_ratio
+     - The held_ratio bench searches at 1.2 V and 27 C and holds the code.
+     - held_ratio row: @HELD@ % at worst
+   * - 27
+     - The trim budget leaves out the load-ratio and the systematic replica
+       terms, though it still closes near 4.3 %.
+     - minor
+     - The systematic term is now small: the replica copies of fb sit within 5 mV
+       of fb at tt (failure notes, Replica copies of fb low at ss_hot).
+     - ratio_mismatch row: @MISMATCH@ %
+   * - 28
+     - ff hot at 1.08 V is missing from the budget corners.
+     - minor
+     - It is a crossing, run by ``make crossings`` and ``make margins``.
+     - the crossings page
+   * - 29
+     - The replica switches drop up to 0.3 V, and the comparator needs an NMOS
+       pair.
+     - minor
+     - The switches are 200 um wide, vr3 and vr4 are tapped on the load side, and
+       the comparator has an NMOS pair.
+     - ``make margins``; trim row
+   * - 30
+     - The code after reset and with TEST low is not defined.
+     - minor
+     - The logic resets to code 16 and holds its code while TEST is low.
+     - logic_bench and logic_reset rows
+   * - 31
+     - Power at transistor currents is about 12.6 mW, not 11.0 mW.
+     - minor
+     - The power row reads @POWER@ mW at tt; the page quotes the bench.
+     - power row

@@ -212,3 +212,63 @@ and IIP3 rose with the code at all four corners (a fixed-code sweep, codes 4 to
 28). The exploration harness, an ideal-current copy of the bias, had read 6.1 dB
 there. The design value is now r0 = 0.45 with I_D3 = 1.3 mA, which moves the
 cancellation closer to its peak while S11 at 3 GHz stays below -8.6 dB.
+
+Drawn core
+----------
+
+Figures in this section come from `signoff sim` runs of the bench named with the
+layout keys of the core and the DAC (extracted, capacitance only), unless stated
+otherwise. Where a trial changed the circuit before it was redrawn, the extracted
+netlist of that run was edited by hand (the device or resistor named) and the
+run's own deck was simulated again in ngspice with it.
+
+Gain and S11 lost to the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic without wire loads the sparam and ac benches give S11 of -8.87
+to -9.59 dB and a gain of 10.65 to 12.18 dB. The first drawing gave S11 of -7.58 dB
+(ss_cold) and a gain of 9.89 dB (ss_hot), against -8 and 10 dB. Taking the core's
+wiring capacitors out of the extracted netlist gives -8.86 dB at ss_cold, so the
+wiring, not the finger-by-finger devices, costs the match. Cfb's bottom plate puts
+60 fF on fb (0.54 dB of S11, since Cfb ties fb to the input at RF), and the input
+net carries 41 fF (0.34 dB). At the output, the M4 gate through Cg4 costs 0.82 dB of
+gain at 3 GHz, M3 through Cg3 0.35 dB and the wiring 0.27 dB. These were tried:
+
+1. The core was redrawn for less wiring: the input gate bus on Metal5, the cascode
+   node kept in diffusion and a thin Metal2 line, separate drain straps. Wiring fell
+   from 76 to 46 fF on in, 149 to 72 fF on out and 169 to 27 fF on x. S11 is -7.81 dB
+   at ss_cold and -7.94 dB at ff_cold, gain 9.93 dB at ss_hot.
+2. RL 6 % higher (64.5 ohm) with Rb 510 ohm: S11 -8.09 dB, gain 10.11 dB and NF
+   4.27 dB, but the iip3 bench gives an improvement of 5.55 dB at ss_hot against
+   6 dB. At ss_hot the larger RL drop leaves M2 about 64 mV of margin against a
+   70 mV peak of the two tones. I_D3 10 % higher (sink and DAC currents, R5 80 ohm)
+   with RL 6 % higher gave S11 -8.05 dB and gain 10.11 dB, and was not taken
+   further for the same headroom.
+3. Eight fingers fewer in M1 and M2 with RL 12 % higher: S11 -8.42 dB but gain
+   9.64 dB. Cfb of 6 pF instead of 9 pF: S11 -7.91 dB, with S11 at 0.4 GHz up from
+   -12.3 to -10.3 dB.
+
+Every trial that met S11 and gain missed the improvement row at ss_hot or lost
+gain elsewhere, so the drawn core stays as in trial 1, and rows ``gain`` and
+``s11`` stay pending with their extracted figures. The next step is a core with
+less capacitance on fb and out for the same cancellation, for example M4 at a
+shorter length with its matching made up in the replicas.
+
+Replica copies of fb low at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margins sweep (``make margins``, schematic) gave the replica copies of M4 and
+of the sink 40 and 45 mV of Vds - Vdsat at ss_hot and code 31, against 75 and 62 mV
+in the core. The replica followers sit 0.3 V lower in Vds than M3, so their copies
+of fb came out 18 to 35 mV below fb. The followers are now 18 fingers of M3 with
+R3s scaled to match, and the switches 200 um wide: the copies keep 79 and 84 mV
+there, and at tt and code 31 they sit within 5 mV of the core's margins.
+
+Planted stability fault not caught on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the core was simulated from its layout, the planted fault ``cg4_from_cascode``
+no longer moved the stability row (the fault run of `signoff run --only faults`
+passed it), because the patch changes the schematic and the rows read the
+extracted layout. The patch now also drops the core's layout key in its copy, so
+the slip is simulated on the core's schematic.

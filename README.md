@@ -11,77 +11,81 @@ cancellation holds only near one bias, I_D4 is trimmed on the tester by a SAR
 search against replicas of I_D4 and I_D3.
 
 ```
-                 vdd ──┬──────────────┬─────────────────────┐
-                      RL1            M3 (SF) ◄─ Cg3 ◄─ out  │
-          Cg4 ◄──── tap               │                      │
-           │          RL2            fb ──► Cfb ──► in       │
-           ▼           │              │                      │
-  vb4 ─► M4 gate   out ┴─► rf_out   M4 drain, Rsink          │
-                       │                                     │
-  rf_in ─► M1 ─ M2 (cascode)                                 │
-                                                             │
-  bias_cgm ─► vb1, vbc, DAC and comparator references         │
-  dac_id4 (5 bits + base) ─► vb4       kit buffers ◄─ code    │
-  replica ─► vr3, vr4 ─► comparator ─► kit flip-flop ─► cmp   │
-  test_mux ─► atest                                          │
-                 vss ─────────────────────────────────────────┘
+            vdd                                    vdd_sf
+             |                                       |
+            RL (rppd)                    vdd -Rg3- g3-M3 (source follower) <-Cg3- out
+             |                                       |
+  rf_out <---+ out                                  R3s
+             |                                       |
+            M2 (cascode, vbc)          in <--Cfb---- fb ----+---------+
+             | x                                     |         |
+  rf_in ----M1                                  M5 (sink, vb5)  M4 (vb4 -Rg4- g4 <-Cg4- out)
+             |                                       |         |
+            vss                                     R5       vss_pf
+                                                     |
+                                                    vss
+
+  bias_cgm: constant-gm loop of M1 fingers -> vb1, vbc, vb5, vbp
+  dac_id4: 62 base + 31 binary units from vbp -> M4's reference diode -> vb4
+  replica -> vr3, vr4 -> comparator -> kit flip-flop -> cmp -> trim logic -> code0..code4
 ```
 
 ## Results
 
-Figures on the schematic, with junction areas and estimated wire loads, at the
-four sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
--20 C) and ff_cold (1.32 V, -20 C). Rows marked open are listed, with their reason,
-in `signoff/pending`. Nothing is drawn or extracted yet.
+The sign-off run is `make test` on the committed sources, with the core and the
+I_D4 DAC simulated from their extracted layouts (capacitance only) and the other
+blocks from their schematics. The schematic run is `signoff sim
+signoff/trimlna.toml ac sparam noise stability --schematic`, the whole circuit from
+its schematics (the drawn core without wire loads). Corners: tt (1.2 V, 27 C),
+ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Rows
+marked open are listed, with their reason, in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Gain, least over 0.4 to 3 GHz | >= 10 dB | 10.31 | 8.65 (open) | 8.89 (open) | 10.84 |
-| S11, greatest over 0.4 to 3 GHz | <= -8 dB | -9.47 | -10.14 | -9.25 | -8.61 |
-| NF at 1 GHz | <= 4.5 dB | 4.67 (open) | 5.16 (open) | 4.28 | 4.49 |
-| IIP3 after trim | >= -6 dBm | 9.64 | 3.16 | 4.33 | 6.86 |
-| IIP3 improvement over I_D4 off | >= 6 dB | 11.78 | 3.62 (open) | 7.78 | 8.14 |
-| I_D4/I_D3 error after trim | <= 5 % | 0.29 | 1.42 | 3.61 | 2.78 |
-| Untrimmed error at code 16 | printed | 0.46 | 4.43 | 0.78 | 10.42 |
-| Code found | | 17 | 9 | 20 | 31 |
-| Search cycles | <= 64 | 55 | 55 | 55 | 55 |
-| Rollett K, least, codes 0 and 31 | >= 1 | 2.19 | 2.39 | 2.49 | 2.22 |
-| Start-up settling | <= 20 us | 8.6 | 9.7 | 8.9 | 8.1 |
-| Power, TEST low | <= 15 mW | 14.01 | | | |
-| Whole chain: search, then IIP3 | >= -6 dBm | 8.17 | | | |
-| Sensing blocks, TEST low (own row) | <= 1 uA | 0.19 | 0.14 | 0.13 | 0.29 |
-| Held code, I_D4/I_D3 error, worst of the four supply and temperature extremes (own row) | <= 5 % | 10.98 (open) | 10.42 (open) | 10.42 (open) | 11.48 (open) |
+| Row | Limit | View and run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+@TABLE@
 
-The 40 mismatch samples at tt give a trimmed error of 0.04 to 7.45 % (4 above
-5 %, open) and an untrimmed error of at most 3.6 %. The logic bench reports 0
-failures and 0 unknown outputs after reset. The figures come from the sign-off run
-of `make test` (schematic view, SIGNOFF OPEN), except the held-code rows, which come
-from `signoff sim` runs of the benches held_ratio and held_iip3 (IIP3 with the held
-code is 0.99 dBm or more at every corner). That run took 29 minutes on 8 cores.
+Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
+error of @MIS_LO@ to @MIS_HI@ % and an untrimmed one of at most @UNT_HI@ %. The logic bench
+reports 0 failures and 0 unknown outputs after reset. That run took @CI_MIN@ minutes
+on 8 cores. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+signed off. The run above ends SIGNOFF OPEN: everything that fails is in
+`signoff/pending`.
 
-A few facts the benches rest on, each from a run on the schematic at tt:
+Outside CI, `make crossings` runs the shortest benches at the crossings of supply,
+temperature and passives (the crossings page, doc/crossings.rst), and `make
+margins` prints Vds - Vdsat of every stacked device at codes 0 and 31.
 
-- The kit's sg13_lv subcircuits computed the junction areas themselves (M1's drain
-  junction reads 54 fF in the operating point).
-- rppd makes noise in `.noise`: with Rb and Rsink swapped for ideal 500 and 350 ohm
-  resistors, the core's NF moves from 3.622 to 3.617 dB.
+A few facts the benches rest on:
+
+- The kit's sg13_lv subcircuits compute the junction areas of a schematic device
+  themselves. The extracted core gives them per finger from the layout.
 - The small-signal and two-tone benches find their code by the SAR rule on
   operating points with test high, then measure with test low. The trim and chain
   benches run the SystemVerilog SAR itself in d_cosim (Icarus).
 - The noise of a clocked circuit is not simulated: ngspice has no periodic noise
   analysis, and every NF here is from `.noise` with test low and the clock idle.
 
-Only a final line of SIGNOFF PASS from `signoff run` is signed off. The first-cut
-circuit ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`.
+## Layout
+
+The core (left) and the I_D4 DAC are drawn by gdstk scripts in `layout/` from the
+kit's PCells. Both are clean in the kit's DRC and in LVS in their own sign-off
+configurations (`signoff/lna_core.toml`, `signoff/dac_id4.toml`, SIGNOFF PASS in
+the sign-off run), and `make rules` checks LU.b and the wide-metal spacing with
+the project's own scripts.
+
+| Cell | Area | Picture |
+|---|---|---|
+| lna_core | @CORE_AREA@ um2 | ![core](doc/lna_core_layout.png) |
+| dac_id4 | @DAC_AREA@ um2 | ![DAC](doc/dac_id4_layout.png) |
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| Core | cells/lna_core.spice | M1, M2, RL1, RL2, M3, Rsink, M4, Cfb, Cg3, Cg4, Rb, Rg3, Rg4, bypasses, wire loads |
-| Bias | cells/bias_cgm.spice | constant-gm cell with rppd and start-up, vb1, vbc, comparator reference |
-| I_D4 DAC | cells/dac_id4.spice | 62 base and 31 binary unit sources into M4's reference diode, enable gating (typed out by trimlna/gen_dac.py) |
-| Replicas | cells/replica.spice | I_D3 and I_D4 replicas at 1/20, loads that compare I_D4/I_D3 against r0 = 0.64 |
+| Core | cells/lna_core.spice, layout/lna_core.py | M1, M2, RL, M3 with R3s, sink M5 with R5, M4, Cfb, Cg3, Cg4, Rb, Rg3, Rg4, bypasses; drawn |
+| Bias | cells/bias_cgm.spice | cascoded constant-gm loop of M1 fingers with an rppd reference and start-up; vb1, vbc, vb5, vbp, comparator reference |
+| I_D4 DAC | cells/dac_id4.spice, layout/dac_id4.py | 62 base and 31 binary unit sources into M4's reference diode, enable gating (typed out by trimlna/gen_dac.py); drawn in common centroid |
+| Replicas | cells/replica.spice | whole-size copies of M3, M4 and the sink in an I_D3 branch and a 2 I_D4 branch, loads that compare I_D4/I_D3 against r0 = 0.45 |
 | Comparator | cells/comparator.spice | five-transistor OTA, mirror gain stage, NOR output held low with TEST low |
 | Test mux | cells/test_mux.spice | transmission gates from vr4 and vr3 to atest |
 | Top | cells/trimlna.spice | the blocks above, kit buffers on the code lines, kit flip-flop on the decision |
@@ -120,9 +124,12 @@ The project needs ngspice 45 with the IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2`,
 Icarus Verilog, Python 3, and the sign-off command `signoff`, which judges every row
 against the locked limits. On a fresh machine:
 
-- `make run` builds the tables and the logic, trims and measures the LNA at typical,
-  and prints the rows.
-- `make test` is what CI runs: pytest, the sizing script, `signoff run
-  signoff/trimlna.toml` over every corner and mismatch sample, and the pending list.
+- `make run` builds the tables, the logic and the layouts, trims and measures the
+  LNA at typical, and prints the rows.
+- `make test` is what CI runs: pytest, the sizing script, the own layout rules, `signoff
+  run` of every configuration in `signoff/` (the whole circuit over every corner and
+  mismatch sample, and the drawn core and DAC alone), and the pending list.
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. The architecture page
+(doc/architecture.rst), the design review (doc/design_review.rst) and the failure
+notes (doc/failures.rst) explain the design.
