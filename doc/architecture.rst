@@ -143,7 +143,7 @@ M4 Vds - Vdsat at code 31                   288 mV    122 mV         ss_hot
 sink Vds - Vdsat at code 31                 283 mV    120 mV         ss_hot
 power, sizing currents                      11.0 mW                  tt only
 NF estimate                                 4.1 dB    4.3 dB         ss_hot
-trim error, 3.2 sigma                       4.9 %                    tt
+trim error, 3.2 sigma                       4.8 %                    tt
 ==========================================  ========  =============  ===========
 
 The sizing script solves the bias loop on the tables and reads its unit current

@@ -4,8 +4,8 @@ Design review
 The architecture of TheTrimLNA was reviewed before the first circuit, and again by reading
 it against the specification. Each finding below names the failing case, how
 serious it was, what changed, and the bench, row or test that covers it. Rows are
-those of the sign-off configuration; figures quoted come from the runs named in the
-README's results table (schematic view).
+those of the sign-off configuration; figures quoted come from the runs named
+beside them.
 
 Findings on the architecture
 ----------------------------
@@ -103,16 +103,17 @@ Cases from the second reading
        extremes. At tt, code 17 gives I_D4/I_D3 from
        0.570 to 0.677 against 0.64 over 1.08 to 1.32 V and -20 to 85 C (worst
        11.5 % at ff_cold). IIP3 holds (0.99 dBm or more at every corner).
-     - Holds for the ratio. Still open and listed as row ``held_ratio``: fb follows
-       vdd - Vgs3, so I_sink drifts while the constant-gm I_D4 does not.
+     - Then open, because fb followed vdd - Vgs3 and I_sink drifted while the
+       constant-gm I_D4 did not. Fixed by finding 16: the held_ratio row now reads
+       2.38 % at worst in the sign-off run.
    * - 2
      - The DAC span of +/-20 % cannot reach r0 at the slow corners.
      - The trim bench at every corner (sign-off run, schematic). With r0 = 0.64 the search ends at code 9
        (ss_hot), 20 (ss_cold), 17 (tt) and 31 (ff_cold), and the ratio row is met
        at all four.
-     - The slow corners are reached, because I_D4 is 60 % of I_D3 and the ratio
-       moves less with I_sink than the case assumed. Still open and listed as
-       ``dac_span``: ff_cold ends on the top code, with no margin.
+     - The slow corners were reached, but ff_cold ended on the top code. Since I_D4
+       and the sink share one reference, the search ends on codes 12 to 18 at every
+       corner in the sign-off run, and own rows hold it between 2 and 29.
    * - 3
      - No row checks that replicas, comparator and sampling flip-flop draw nothing
        with TEST low, and a floating OTA output could make the flip-flop conduct.
@@ -143,37 +144,37 @@ the schematic run is `signoff sim` of the bench named with ``--schematic``.
        ss_hot.
      - M1 is biased by a constant-gm loop of its own fingers with an rppd
        reference like RL, so gm1 RL holds within 3 %.
-     - gain row: @GAIN_SCH@ dB on the schematic, @GAIN_EXT@ dB extracted (open,
+     - gain row: 10.66 dB on the schematic, 9.94 dB extracted (open,
        failure notes, Drawn core)
    * - 12
      - M3 at gm/ID 3.9 put fb at 0.16 V at ss_hot, and M4 below its Vdsat at code 31.
      - M3 at gm/ID near 7 with a 29.5-ohm source resistor, M4 at gm/ID near 10,
        a degenerated sink. The sizing script prints every margin.
-     - ``make margins`` (schematic): least stacked margin @MARGIN@ mV at the
-       sign-off corners; iip3_improvement row @IMPR@ dB
+     - ``make margins`` (schematic): least stacked margin 62 mV at the
+       sign-off corners; iip3_improvement row 6.57 dB
    * - 13
      - NF 4.67 dB at tt and 5.16 dB at ss_hot.
      - M3 and M4 at lower gm for the same cancellation, k = 1, Rb 700 ohm.
-     - nf row: @NF_EXT@ dB extracted
+     - nf row: 4.18 dB extracted
    * - 14
      - The trim added error: 7.45 % trimmed against 3.6 % untrimmed.
      - Replicas are whole fingers of the devices they copy, two M4 copies, loads
        of equal rppd units; 4.81 % at 3.2 sigma in the sizing script.
-     - ratio_mismatch row: @MISMATCH@ % at worst over 40 samples
+     - ratio_mismatch row: 2.87 % at worst over 40 samples
    * - 15
      - IIP3 moved with the tone level, and the IM3 slope was far from 3.
      - Own rows with -20 dBm tones print IIP3, the improvement and the slope.
-     - iip3_20dbm row: @IIP3_20@ dBm at worst, slope @SLOPE@
+     - iip3_20dbm row: -1.00 dBm at worst, slope 3.05 to 3.65
    * - 16
      - A held code drifted by 11.5 %, and the search ended on code 31 at ff_cold.
      - I_D4 and the sink come from the same reference through PMOS mirrors.
-     - held_ratio row: @HELD@ % at worst; code_low and code_high rows: codes
-       @CODES@
+     - held_ratio row: 2.38 % at worst; code_low and code_high rows: codes
+       12 to 18
    * - 17
      - Input capacitance of 0.80 pF left S11 0.6 dB of margin before extraction.
      - Aimed at -9 dB on the schematic; the drawn core was redrawn for less wiring
        on in.
-     - s11 row: @S11_SCH@ dB on the schematic, @S11_EXT@ dB extracted (open)
+     - s11 row: -8.91 dB on the schematic, -7.86 dB extracted (open)
    * - 18
      - The planted patch's comment named the load tap.
      - The patch's comment says what the patched line does.
@@ -212,13 +213,13 @@ corners and the three crossings).
        its value with I_D4 off over corners and supply, largest hot, so the
        improvement could fall near 5 dB at ss and ff hot.
      - threatens iip3_improvement
-     - The iip3 bench gives @IMPR@ dB at worst over the sign-off corners. The hot
+     - The iip3 bench gives 6.57 dB at worst over the sign-off corners. The hot
        crossings are on the crossings page.
      - iip3_improvement row; ``make crossings``
    * - 22
      - M3's cubic term alone limits IIP3 to -1.9 to -5.2 dBm.
      - threatens iip3
-     - IIP3 after trim is @IIP3@ dBm at worst.
+     - IIP3 after trim is -0.23 dBm at worst.
      - iip3 row
    * - 23
      - fb at ss_cold, 1.08 V and code 31 comes to 0.25 V once M3's body effect is
@@ -238,20 +239,20 @@ corners and the three crossings).
    * - 25
      - With Rb of 10 kohm, K falls to 0.41 near 21 MHz.
      - threatens stability
-     - Rb is 700 ohm; K is @K@ at worst from 10 MHz at codes 0 and 31.
+     - Rb is 700 ohm; K is 1.28 at worst from 10 MHz at codes 0 and 31.
      - stability row
    * - 26
      - A held code drifts by up to 3 % with supply and temperature.
      - threatens held_ratio
      - The held_ratio bench searches at 1.2 V and 27 C and holds the code.
-     - held_ratio row: @HELD@ % at worst
+     - held_ratio row: 2.38 % at worst
    * - 27
      - The trim budget leaves out the load-ratio and the systematic replica
        terms, though it still closes near 4.3 %.
      - minor
      - The systematic term is now small: the replica copies of fb sit within 5 mV
        of fb at tt (failure notes, Replica copies of fb low at ss_hot).
-     - ratio_mismatch row: @MISMATCH@ %
+     - ratio_mismatch row: 2.87 %
    * - 28
      - ff hot at 1.08 V is missing from the budget corners.
      - minor
@@ -272,5 +273,5 @@ corners and the three crossings).
    * - 31
      - Power at transistor currents is about 12.6 mW, not 11.0 mW.
      - minor
-     - The power row reads @POWER@ mW at tt; the page quotes the bench.
+     - The power row reads 12.64 mW at tt; the page quotes the bench.
      - power row

@@ -272,3 +272,21 @@ no longer moved the stability row (the fault run of `signoff run --only faults`
 passed it), because the patch changes the schematic and the rows read the
 extracted layout. The patch now also drops the core's layout key in its copy, so
 the slip is simulated on the core's schematic.
+
+Replica switch leakage at the hot crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the replica switches were widened to 200 um, the standby bench gave 1.42 uA at
+ff, 1.08 V and 85 C (``make crossings``), of which 1.18 uA leaked through the two
+switches. At 0.18 um length they leak 0.42 uA there and the bench reads 0.66 uA,
+while their drop at ss_hot and code 31 leaves the replica copies the same margins
+(``make margins``).
+
+IIP3 improvement at the hot crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` gives an improvement of 0.23 dB at ff, 1.08 V, 85 C and 1.65 dB
+at ss, 85 C with bcs passives. The constant-gm loop raises I_D1 when hot and fast
+until M2 leaves saturation, so the stack's own distortion sets IIP3 with I_D4 on
+and off alike. Not mended yet; the item stands in the pending list, and the
+crossings page gives the figures.

@@ -42,17 +42,40 @@ marked open are listed, with their reason, in `signoff/pending`.
 
 | Row | Limit | View and run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-@TABLE@
+| Gain, least over 0.4 to 3 GHz (dB) | >= 10 | extracted, sign-off run | 10.93 | 9.94 (open) | 10.31 | 11.65 |
+|  |  | schematic, schematic run | 11.56 | 10.66 | 11.04 | 12.18 |
+| S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.34 | -8.18 | -7.86 (open) | -7.97 (open) |
+|  |  | schematic, schematic run | -9.57 | -9.63 | -9.12 | -8.91 |
+| NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.87 | 4.18 | 3.43 | 3.63 |
+|  |  | schematic, schematic run | 3.89 | 4.20 | 3.45 | 3.66 |
+| Rollett K, least, codes 0 and 31 | >= 1 | extracted, sign-off run | 1.30 | 1.28 | 1.39 | 1.41 |
+|  |  | schematic, schematic run | 1.27 | 1.25 | 1.37 | 1.37 |
+| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.70 | 1.88 | -0.23 | 1.32 |
+| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.62 | 6.57 | 7.31 | 7.14 |
+| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | 0.70 | 1.81 | -0.12 | 1.53 |
+| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | 0.15 | -0.16 | -1.00 | -0.43 |
+| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.81 | 2.61 | 4.50 | 6.31 |
+| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.06 | 3.65 | 3.05 | 3.51 |
+| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.96 | 1.04 | 1.47 | 0.69 |
+| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 0.49 | 2.79 | 1.62 | 1.98 |
+| Code found (own rows) | 2 to 29 | extracted, sign-off run | 15 | 18 | 15 | 12 |
+| Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.37 | 2.38 | 2.38 | 2.38 |
+| Search cycles | <= 64 | extracted, sign-off run | 55 | 55 | 55 | 55 |
+| Start-up settling (us) | <= 20 | extracted, sign-off run | 7.4 | 8.3 | 9.0 | 6.5 |
+| Power, TEST low (mW) | <= 15 | extracted, sign-off run | 12.64 |  |  |  |
+| Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.78 |  |  |  |
+| Sensing blocks, TEST low (uA, own row) | <= 1 | extracted, sign-off run | 0.20 | 0.16 | 0.13 | 0.33 |
+| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.96 |  |  |  |
 
 Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
-error of @MIS_LO@ to @MIS_HI@ % and an untrimmed one of at most @UNT_HI@ %. The logic bench
-reports 0 failures and 0 unknown outputs after reset. That run took @CI_MIN@ minutes
+error of 0.06 to 2.87 % and an untrimmed one of at most 4.11 %. The logic bench
+reports 0 failures and 0 unknown outputs after reset. That run took 28 minutes
 on 8 cores. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of supply,
-temperature and passives (the crossings page, doc/crossings.rst), and `make
+temperature and passives (results on the Crossings page in doc/), and `make
 margins` prints Vds - Vdsat of every stacked device at codes 0 and 31.
 
 A few facts the benches rest on:
@@ -75,8 +98,8 @@ the project's own scripts.
 
 | Cell | Area | Picture |
 |---|---|---|
-| lna_core | @CORE_AREA@ um2 | ![core](doc/lna_core_layout.png) |
-| dac_id4 | @DAC_AREA@ um2 | ![DAC](doc/dac_id4_layout.png) |
+| lna_core | 19,260 um2 | ![core](doc/lna_core_layout.png) |
+| dac_id4 | 5,103 um2 | ![DAC](doc/dac_id4_layout.png) |
 
 ## Blocks
 
@@ -130,6 +153,5 @@ against the locked limits. On a fresh machine:
   run` of every configuration in `signoff/` (the whole circuit over every corner and
   mismatch sample, and the drawn core and DAC alone), and the pending list.
 
-`.ci/run` installs what is missing and calls `make test`. The architecture page
-(doc/architecture.rst), the design review (doc/design_review.rst) and the failure
-notes (doc/failures.rst) explain the design.
+`.ci/run` installs what is missing and calls `make test`. The pages in doc/
+(Architecture, Design review, Failure notes and Crossings) explain the design.
