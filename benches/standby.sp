@@ -10,9 +10,10 @@ xcomparator vr3 vr4 decision ibias test vdd 0 comparator
 xsample cmp cmp_b clk decision rst_n vdd 0 sg13g2_dfrbp_1
 xmux vr4 vr3 atest test select vdd 0 test_mux
 .probe i(xreplica,1) i(xcomparator,4) i(xcomparator,6) i(xsample,6) i(xmux,6)
-c_bias_bypass vb1 0 2p
-c_cascode_bypass vbc 0 2p
-c_sink_bypass vb5 0 2p
+* the core's bias bypass capacitors
+xc_bias_bypass vb1 0 cap_cmim w=36.51u l=36.51u
+xc_cascode_bypass vbc 0 cap_cmim w=36.51u l=36.51u
+xc_sink_bypass vb5 0 cap_cmim w=36.51u l=36.51u
 r_atest atest 0 10meg
 
 * test low, tester clock still running

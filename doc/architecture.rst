@@ -149,9 +149,9 @@ trim error, 3.2 sigma                       4.8 %                    tt
 The sizing script solves the bias loop on the tables and reads its unit current
 about 10 % below the transistor operating point (104 against 115 uA at tt), so
 its currents are a little low throughout. The benches are the figures: the power
-bench reads 12.6 mW at tt, and ``make margins`` prints Vds - Vdsat of every
-stacked device from the operating point (62 mV at least over the sign-off corners,
-the sink at ss_hot and code 31).
+bench reads 12.6 mW at tt in the sign-off run (core and DAC extracted), and ``make
+margins`` prints Vds - Vdsat of every stacked device from the schematic's operating
+point (62 mV at least over the sign-off corners, the sink at ss_hot and code 31).
 
 Trim error. The search balances I4b = r0 (I4a + I5a) in the replicas, so the core
 ratio moves by -(e4b - r0 e4a) + (1 - r0) e5a, where e are the relative current
@@ -162,9 +162,10 @@ the comparator offset (0.8 mV against 1.35 mV a code) 0.44 %. Core M4's own area
 the largest term, and it cannot grow without loading the output.
 
 Layout. The core and the DAC are drawn, and the sign-off rows simulate them
-extracted. The wiring adds about 46 fF on in, 89 fF on fb (mostly Cfb's bottom
-plate) and 72 fF on out, which costs about 1 dB of S11 and 0.7 dB of gain at 3 GHz
-against the schematic. M1 and M2 are interleaved 5 um fingers that share the x
+extracted. In the core's extraction (`signoff extract signoff/lna_core.toml`) the
+wiring adds about 46 fF on in, 89 fF on fb (mostly Cfb's bottom plate) and 72 fF
+on out. Between the schematic run and the sign-off run (core extracted) of the
+README's results table, this costs up to 1.5 dB of S11 and 0.7 dB of gain at 3 GHz. M1 and M2 are interleaved 5 um fingers that share the x
 junctions, and the DAC units with M4's reference diode form a common-centroid
 array with dummies.
 

@@ -24,7 +24,8 @@ Results
 The figures below come from one ``make crossings`` run (`signoff sim
 sweeps/crossings.toml` of each bench, core and DAC extracted), except the standby
 row, which was run again with `signoff sim sweeps/crossings.toml standby` after the
-replica switches went to 0.18 um.
+replica switches went to 0.18 um and the bench's bypass capacitors became the kit's
+cap_cmim.
 
 =========================  =========  ==========  ==========  ===========
 Row                        Limit      ff_hot_low  ss_hot_bcs  ff_cold_wcs
@@ -38,7 +39,7 @@ IIP3 improvement (dB)      >= 6       0.23 (miss) 1.65 (miss) 6.64
 Start-up (us)              <= 20      6.3         6.9         7.9
 I_D4/I_D3 after trim (%)   <= 5       1.04        1.08        1.06
 Code found                 2 to 29    16          18          11
-Standby (uA)               <= 1       0.66        0.16        0.34
+Standby (uA)               <= 1       0.66        0.16        0.33
 =========================  =========  ==========  ==========  ===========
 
 Every block keeps working: the bias starts, the search ends inside the DAC's range

@@ -290,3 +290,33 @@ at ss, 85 C with bcs passives. The constant-gm loop raises I_D1 when hot and fas
 until M2 leaves saturation, so the stack's own distortion sets IIP3 with I_D4 on
 and off alike. Not mended yet; the item stands in the pending list, and the
 crossings page gives the figures.
+
+vbc feed out of saturation at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make margins`` (schematic) gives the PMOS that feeds the vbc diode -59 mV of
+Vds - Vdsat at ss_hot and 0 mV at ss_cold. It shares vbp's Vsg with the loop's
+mirror, and vbc sits one Vgs above x, so at 1.08 V the device has no room. Its
+current falls, and vbc and x fall by about 44 mV, while M1 keeps 67 mV and the
+gain row holds on the schematic. A feed with less Vdsat, such as a PMOS mirror of
+its own at lower current density, would mend it. Not done yet; it stands in the
+pending list as ``vbc_feed``.
+
+Merged fingers read too little input capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To shorten the trim bench, the extracted core's parallel fingers were merged into
+multi-finger devices. S11 then read -9.78 dB at ss_cold against -7.81 dB finger
+by finger. An ac test of M1 alone at its bias gave 450 fF finger by finger, 446 fF
+for the schematic device and 305 fF merged: with the extracted areas given
+(pre_layout=0) the kit's model removes its estimated overlap, and its fringe term
+is divided by the finger count. The merge was dropped, and the sign-off keeps the
+finger-by-finger netlist that `signoff extract` writes.
+
+Ideal capacitors in the standby bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The standby bench stood in for the core's bias bypass capacitors with ideal 2 pF
+capacitors, where the kit has cap_cmim. They are now cap_cmim of the core's size;
+the row moved by less than 0.02 uA (`signoff sim` of the standby bench at every
+corner, schematic of the sensing blocks).

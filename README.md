@@ -96,6 +96,9 @@ configurations (`signoff/lna_core.toml`, `signoff/dac_id4.toml`, SIGNOFF PASS in
 the sign-off run), and `make rules` checks LU.b and the wide-metal spacing with
 the project's own scripts.
 
+Areas are the drawn bounding boxes from the sign-off run of each cell's own
+configuration.
+
 | Cell | Area | Picture |
 |---|---|---|
 | lna_core | 19,260 um2 | ![core](doc/lna_core_layout.png) |
