@@ -69,7 +69,7 @@ marked open are listed, with their reason, in `signoff/pending`.
 
 Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
 error of 0.06 to 2.87 % and an untrimmed one of at most 4.11 %. The logic bench
-reports 0 failures and 0 unknown outputs after reset. That run took 28 minutes
+reports 0 failures and 0 unknown outputs after reset. That run (the whole `.ci/run` on a fresh clone) took 29.6 minutes
 on 8 cores. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
