@@ -6,7 +6,7 @@ import sys
 
 from scipy.optimize import brentq
 
-from trimlna import gmid
+from trimlna import gmid, model
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -63,12 +63,11 @@ CORNERS = {
     "ff_cold": {"vdd": 1.32, "temp": -20.0, "rppd": 234.0, "rhigh": 1020.0, "mim": 0.9},
 }
 
-GAMMA = 1.0
-REST_SHARE = 0.10
+GAMMA = model.GAMMA
+REST_SHARE = model.REST_SHARE
 HEADROOM = 0.05
 BAND_LOW = 0.4e9
 BAND_HIGH = 3e9
-T0 = 290.0
 
 # Kit mismatch per device: threshold (V um), current factor (um), length (um)
 AVT_N = 3.9e-3
@@ -104,7 +103,7 @@ def mim(geometry, factor):
     return factor * MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def series(a, b):
+def series_capacitance(a, b):
     return a * b / (a + b)
 
 
@@ -298,17 +297,24 @@ class Corner:
                    key=lambda state: abs(state["ratio"] - DESIGN["r0"]))
 
 
-# Budget formulas
+# Budget formulas, through the power-series model
+
+def series(device_point):
+    return model.Series(device_point["gm"], device_point["gm1"], device_point["gm2"])
+
 
 def follower_terms(corner, state):
-    """M3 with its source resistor as one transconductor: g, g' and g''."""
-    m3 = state["m3"]
-    r = corner.r3s
-    loop = 1 + m3["gm"] * r
-    g = m3["gm"] / loop
-    g1 = m3["gm1"] / loop ** 3
-    g2 = (m3["gm2"] * loop - 3 * m3["gm1"] ** 2 * r) / loop ** 5
-    return g, g1, g2, loop
+    """M3 with its source resistor as one transconductor: g, g', g'' and 1 + gm3 R3s."""
+    follower = model.degenerated(series(state["m3"]), corner.r3s)
+    return follower.gm, follower.gm1, follower.gm2, 1 + state["m3"]["gm"] * corner.r3s
+
+
+def core_model(corner, state):
+    g3, g31, g32, loop = follower_terms(corner, state)
+    return model.Core(
+        source=DESIGN["source"], rl=corner.rl, rb=corner.rb,
+        m1=series(corner.m1), follower=model.Series(g3, g31, g32), positive=series(state["m4"]),
+        follower_gmb=state["m3"]["gmb"] / loop, positive_gds=state["m4"]["gds"])
 
 
 def output_capacitance(corner, state):
@@ -317,11 +323,11 @@ def output_capacitance(corner, state):
     g3 = state["m3"]["cgg"]
     parts = {
         "M2 drain, overlap and junction": overlap * width(m2) * 1.6,
-        "M3 gate, times (1 + 1/A)": series(corner.cg3, g3 * (1 + 1 / corner.gain)),
+        "M3 gate, times (1 + 1/A)": series_capacitance(corner.cg3, g3 * (1 + 1 / corner.gain)),
         "wire": DESIGN["wire"]["out"],
     }
     if state["enabled"]:
-        parts["M4 gate through Cg4"] = series(corner.cg4, state["m4"]["cgg"])
+        parts["M4 gate through Cg4"] = series_capacitance(corner.cg4, state["m4"]["cgg"])
     return parts
 
 
@@ -338,85 +344,27 @@ def input_capacitance(corner, state):
 
 
 def input_conductance(corner, state):
-    g3, _, _, loop = follower_terms(corner, state)
-    m3, m4 = state["m3"], state["m4"]
-    return (1 / corner.rb + g3 * (1 + corner.gain) + m3["gmb"] / loop
-            + m4["gds"] - m4["gm"] * corner.gain)
-
-
-def sink_conductance(corner, state):
-    """Noise conductance of the degenerated sink: gamma gm and the resistor, over (1 + gm R)^2."""
-    m5 = state["m5"]
-    loop = 1 + m5["gm"] * corner.r5
-    return (GAMMA * m5["gm"] + m5["gm"] ** 2 * corner.r5) / loop ** 2
+    return model.input_conductance(core_model(corner, state))
 
 
 def noise_shares(corner, state):
-    rs = DESIGN["source"]
-    g3, _, _, loop = follower_terms(corner, state)
-    m3, m4 = state["m3"], state["m4"]
-    gm1 = corner.m1["gm"]
-    direct = g3 + m3["gmb"] / loop + 1 / corner.rb
-    factor = (1 + direct * rs) ** 2
-    follower = (GAMMA * m3["gm"] + m3["gm"] ** 2 * corner.r3s) / loop ** 2
-    return {
-        "M1": GAMMA * factor / (gm1 * rs),
-        "RL": factor / (corner.gain * gm1 * rs),
-        "M3 and its source resistor": follower * rs,
-        "M4": GAMMA * m4["gm"] * rs,
-        "sink": sink_conductance(corner, state) * rs,
-        "Rb": rs / corner.rb,
-        "rest (allocated)": REST_SHARE,
-    }
+    follower = model.degenerated_noise(series(state["m3"]), corner.r3s, GAMMA)
+    sink = model.degenerated_noise(series(state["m5"]), corner.r5, GAMMA)
+    return model.noise_shares(core_model(corner, state), follower, sink, GAMMA, REST_SHARE)
 
 
 def noise_figure(corner, shares):
-    return 10 * math.log10(1 + sum(shares.values()) * corner.temp / T0)
+    return model.noise_figure_db(shares, corner.temp)
 
 
 def distortion(corner, state):
-    """Power series of the output against the source EMF.
-
-    Cfb, Cg3 and Cg4 are taken as shorts, so fb is the input node and M3's
-    gate and M4's gate are the output. Terms are the third-order coefficient
-    over the first, in 1/V^2."""
-    rs = DESIGN["source"]
-    m1, m4 = corner.m1, state["m4"]
-    g3, g31, g32, _ = follower_terms(corner, state)
-    rl, gain = corner.rl, corner.gain
-    e2 = -rl * m1["gm1"] / 2
-    e3 = -rl * m1["gm2"] / 6
-    net = m4["gm"] - g3
-
-    c2 = {
-        "M3": -g31 * (1 + gain) ** 2 / 2,
-        "M4": m4["gm1"] * gain ** 2 / 2,
-        "M1": net * e2,
-    }
-    c3 = {
-        "M1": net * e3,
-        "M3": g32 * (1 + gain) ** 3 / 6,
-        "M4": -m4["gm2"] * gain ** 3 / 6,
-        "mixed": (g31 * (1 + gain) - m4["gm1"] * gain) * e2,
-    }
-    a1 = 1 + rs * input_conductance(corner, state)
-    a2 = rs * sum(c2.values())
-
-    terms = {
-        "second order, squared": 2 * a2 ** 2 / a1 ** 4,
-        "second order with M1 gm'": -(m1["gm1"] / m1["gm"]) * a2 / a1 ** 3,
-        "M1 gm' mixed in M3, M4": -rs * c3["mixed"] / a1 ** 3,
-        "M1 gm''": m1["gm2"] / (6 * m1["gm"]) / a1 ** 2 - rs * c3["M1"] / a1 ** 3,
-        "M3 gm''": -rs * c3["M3"] / a1 ** 3,
-        "M4 gm''": -rs * c3["M4"] / a1 ** 3,
-    }
-    total = sum(terms.values())
-    amplitude_squared = 4 / 3 / abs(total)
+    core = core_model(corner, state)
+    terms = model.cubic_terms(core)
     return {
-        "c2": c2,
+        "c2": model.second_order(core),
         "terms": terms,
-        "total": total,
-        "iip3": 10 * math.log10(amplitude_squared / (8 * rs) / 1e-3),
+        "total": sum(terms.values()),
+        "iip3": model.iip3_dbm(core),
     }
 
 
