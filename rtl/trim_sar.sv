@@ -1,14 +1,18 @@
 // Successive-approximation search for the 5-bit feedback current trim code.
 // A rising edge of test starts the sequence: 8 idle cycles, then 8 cycles per
 // bit from the MSB down, where the trial bit is cleared when cmp reports the
-// replica ratio too high. The final code is shifted out MSB first on scan_out
-// with an end-of-range flag, and done stays asserted until test falls.
+// replica ratio too high, and the result goes out MSB first on scan_out with
+// an end-of-range flag while done stays asserted until test falls.
+// With test low, scan_in is shifted in MSB first on every clock edge, and a
+// load strobe applies that stored code and sends the same frame out on scan_out.
 
 module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
     input  logic       cmp,
+    input  logic       scan_in,
+    input  logic       load,
     output logic [4:0] code,
     output logic       scan_out,
     output logic       done
@@ -30,6 +34,8 @@ module trim_sar (
     logic [5:0] frame;
     logic [4:0] kept;
     logic       end_of_range;
+    logic [4:0] shifted;
+    logic       shifted_end_of_range;
 
     // test comes from the tester synchronous to clk, so it is not synchronised
     // and one register stage is enough for the edge detect.
@@ -40,6 +46,8 @@ module trim_sar (
         kept         = cmp ? (code & ~trial) : code;
         end_of_range = (kept == 5'd0) || (kept == 5'd31);
     end
+
+    assign shifted_end_of_range = (shifted == 5'd0) || (shifted == 5'd31);
 
     assign scan_out = frame[5];
 
@@ -52,22 +60,32 @@ module trim_sar (
     // That is 55 edges from the rise of test to done, within the 64-cycle budget.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            test_q <= 1'b0;
-            state  <= IDLE;
-            count  <= 3'd0;
-            trial  <= 5'd0;
-            code   <= MIDSCALE;
-            frame  <= 6'd0;
-            done   <= 1'b0;
+            test_q  <= 1'b0;
+            state   <= IDLE;
+            count   <= 3'd0;
+            trial   <= 5'd0;
+            code    <= MIDSCALE;
+            frame   <= 6'd0;
+            shifted <= MIDSCALE;  // a load strobe before any shift keeps the nominal code
+            done    <= 1'b0;
         end else begin
             test_q <= test;
 
+            // Idle, scan-in shift and load with test low
             if (!test) begin
-                state <= IDLE;
-                count <= 3'd0;
-                trial <= 5'd0;
-                frame <= 6'd0;
-                done  <= 1'b0;
+                state   <= IDLE;
+                count   <= 3'd0;
+                trial   <= 5'd0;
+                done    <= 1'b0;
+                shifted <= {shifted[3:0], scan_in};
+                if (load) begin
+                    code  <= shifted;
+                    frame <= {shifted, shifted_end_of_range};
+                end else if (test_q) begin
+                    frame <= 6'd0;  // drops a search frame cut short by test falling
+                end else begin
+                    frame <= frame << 1;
+                end
             end else if (start) begin
                 state <= SETTLE;
                 count <= 3'd0;

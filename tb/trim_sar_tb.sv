@@ -16,6 +16,8 @@ module trim_sar_tb;
     logic       cmp_forced = 1'b0;
     logic       cmp_override = 1'b0;
     logic       cmp;
+    logic       scan_in = 1'b0;
+    logic       load = 1'b0;
     logic [4:0] code;
     logic       scan_out;
     logic       done;
@@ -32,6 +34,8 @@ module trim_sar_tb;
         .rst_n    (rst_n),
         .test     (test),
         .cmp      (cmp),
+        .scan_in  (scan_in),
+        .load     (load),
         .code     (code),
         .scan_out (scan_out),
         .done     (done)
@@ -80,7 +84,7 @@ module trim_sar_tb;
         rst_n = 1'b1;
     endtask
 
-    // Toggle cmp every cycle to show that it is ignored, report the first mismatch only
+    // Toggle cmp and scan_in every cycle to show that they are ignored, report the first mismatch only
     task automatic expect_hold(input logic [4:0] expected_code, input int cycles, input string where);
         int failures_before;
 
@@ -89,9 +93,65 @@ module trim_sar_tb;
         for (int cycle = 0; cycle < cycles && failures == failures_before; cycle++) begin
             @(negedge clk);
             cmp_forced = ~cmp_forced;
+            scan_in = ~scan_in;
             expect_idle_outputs(expected_code, where);
         end
         cmp_override = 1'b0;
+        scan_in = 1'b0;
+    endtask
+
+    // Shift a code in MSB first, then strobe load with the opposite of the MSB on scan_in,
+    // which the load edge shifts in but must not apply
+    task automatic load_code(input logic [4:0] value);
+        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+            @(negedge clk);
+            scan_in = value[bit_index];
+        end
+        @(negedge clk);
+        scan_in = ~value[4];
+        load = 1'b1;
+        @(negedge clk);
+        load = 1'b0;
+        scan_in = 1'b0;
+    endtask
+
+    // Load with test low, read the frame back on scan_out, then hold
+    task automatic check_load(input logic [4:0] value);
+        logic [5:0] frame;
+        logic [5:0] expected_frame;
+        bit         code_wrong;
+        string      where;
+
+        where = $sformatf("load %0d", value);
+        expected_frame = {value, (value == 5'd0) || (value == 5'd31)};
+        code_wrong = 1'b0;
+        load_code(value);
+
+        frame = {5'd0, scan_out};
+        for (int cycle = 1; cycle < 6; cycle++) begin
+            if (code !== value || done !== 1'b0)
+                code_wrong = 1'b1;
+            @(negedge clk);
+            frame = {frame[4:0], scan_out};
+        end
+        if (code_wrong || code !== value || done !== 1'b0)
+            fail($sformatf("%s: code %0d and done %b during the frame, expected %0d and 0",
+                           where, code, done, value));
+        if (frame !== expected_frame)
+            fail($sformatf("%s: scan frame %b, expected %b", where, frame, expected_frame));
+
+        expect_hold(value, 8, $sformatf("%s after the frame", where));
+    endtask
+
+    // From reset, raise test after a negedge and drop it after the given cycles
+    task automatic abort_search(input logic [4:0] goal, input int cycles_high);
+        apply_reset();
+        target = goal;
+        @(negedge clk);
+        test = 1'b1;
+        repeat (cycles_high) @(negedge clk);
+        test = 1'b0;
+        @(negedge clk);
     endtask
 
     // Raise test after a negedge, sample at every later negedge until done
@@ -174,6 +234,24 @@ module trim_sar_tb;
         rst_n = 1'b1;
         expect_hold(5'b10000, 20, "after reset with test low");
 
+        // Load strobe on the first edge after reset keeps the nominal code
+        apply_reset();
+        load = 1'b1;
+        @(negedge clk);
+        load = 1'b0;
+        frame = {5'd0, scan_out};
+        repeat (5) begin
+            @(negedge clk);
+            frame = {frame[4:0], scan_out};
+        end
+        if (code !== 5'b10000 || frame !== 6'b100000)
+            fail($sformatf("load after reset: code %b, frame %b, expected 10000 and 100000", code, frame));
+
+        // Load and read back every code, back to back after one reset
+        apply_reset();
+        for (int value = 0; value < 32; value++)
+            check_load(value[4:0]);
+
         // Full search for every code
         for (int goal = 0; goal < 32; goal++) begin
             apply_reset();
@@ -181,18 +259,37 @@ module trim_sar_tb;
         end
 
         // Abort in the middle of bit 3, hold, then a fresh search
-        apply_reset();
-        target = 5'd21;
-        @(negedge clk);
-        test = 1'b1;
-        repeat (20) @(negedge clk);
-        test = 1'b0;
-        @(negedge clk);
+        abort_search(5'd21, 20);
         held_code = code;
         if (held_code !== 5'b11000)
             fail($sformatf("abort: code %b one cycle after test fell, expected 11000", held_code));
         expect_hold(held_code, HOLD_CYCLES, "abort with test low");
         check_search(5'd9);
+
+        // Abort while the frame shifts out, which drops the rest of the frame
+        abort_search(5'd21, 51);
+        expect_hold(5'd21, HOLD_CYCLES, "abort during the frame");
+
+        // A search overrides a loaded code
+        apply_reset();
+        load_code(5'd7);
+        if (code !== 5'd7)
+            fail($sformatf("load before search: code %0d, expected 7", code));
+        check_search(5'd24);
+
+        // load held high through a search is ignored
+        load_code(5'd12);
+        load = 1'b1;
+        scan_in = 1'b1;
+        run_search(5'd3, cycles, frame, finished);
+        if (!finished || code !== 5'd3 || frame !== 6'b000110)
+            fail($sformatf("search with load high: code %0d, frame %b, done %b, expected 3 and 000110",
+                           code, frame, done));
+        load = 1'b0;
+        scan_in = 1'b0;
+        @(negedge clk);
+        test = 1'b0;
+        expect_hold(5'd3, HOLD_CYCLES, "after the search with load high");
 
         // Asynchronous reset during the search
         apply_reset();

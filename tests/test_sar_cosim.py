@@ -17,6 +17,7 @@ BITS = 5
 CYCLES_PER_BIT = 8
 
 CMP_LINE = "vcmp cmp 0 {cmp_level*vdd}"
+LOAD_LINE = ".param load_code=21"
 # Closed loop around the dac outputs, so cmp is high for codes above 19
 CLOSED_LOOP_LINE = (
     "bcmp cmp 0 v = vdd * ((16*v(code4) + 8*v(code3) + 4*v(code2)"
@@ -25,7 +26,8 @@ CLOSED_LOOP_LINE = (
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 REQUIRED = ("t_clock_rise2", "t_clock_rise3", "t_test_rise", "t_done_rise",
-            "clock_period", "final_code", "scan_flag")
+            "clock_period", "final_code", "scan_flag", "loaded_code", "loaded_frame",
+            "frame_end")
 
 
 def parse_figures(text):
@@ -41,15 +43,17 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(directory, image=IMAGE, cmp_line=CMP_LINE):
+def run_deck(directory, image=IMAGE, cmp_line=CMP_LINE, load_code=21):
     # The Icarus shim can hang instead of exiting when the image is missing
     if not Path(image).is_file():
         raise FileNotFoundError(f"no Verilog image at {image}")
     text = DECK.read_text()
-    if CMP_LINE not in text:
-        raise ValueError("comparator source line not found in the deck")
+    for line in (CMP_LINE, LOAD_LINE):
+        if line not in text:
+            raise ValueError(f"line '{line}' not found in the deck")
     text = text.replace("$ROOT/build/rtl/trim_sar_cosim.vvp", str(image))
     text = text.replace(CMP_LINE, cmp_line)
+    text = text.replace(LOAD_LINE, f".param load_code={load_code}")
     deck = Path(directory) / DECK.name
     deck.write_text(text)
 
@@ -73,19 +77,23 @@ def image():
     return IMAGE
 
 
+# Each run loads a code with test low, then searches, which must override it
 @pytest.mark.parametrize(
-    "cmp_line, expected_code, expected_flag",
+    "cmp_line, load_code, expected_code, expected_flag",
     [
-        (CMP_LINE, 31, 1),
-        ("vcmp cmp 0 {vdd}", 0, 1),
-        (CLOSED_LOOP_LINE, 19, 0),
+        (CMP_LINE, 0, 31, 1),
+        ("vcmp cmp 0 {vdd}", 31, 0, 1),
+        (CLOSED_LOOP_LINE, 21, 19, 0),
     ],
     ids=["cmp_low", "cmp_high", "closed_loop"],
 )
-def test_search_result(image, tmp_path, cmp_line, expected_code, expected_flag):
-    figures = run_deck(tmp_path, image, cmp_line)
+def test_load_then_search(image, tmp_path, cmp_line, load_code, expected_code, expected_flag):
+    figures = run_deck(tmp_path, image, cmp_line, load_code)
 
     assert figures["clock_period"] == pytest.approx(CLOCK_PERIOD, rel=1e-3)
+    assert figures["loaded_code"] == load_code
+    assert figures["loaded_frame"] == 2 * load_code + (load_code in (0, 31))
+    assert figures["frame_end"] == 0
     assert figures["final_code"] == expected_code
     assert figures["scan_flag"] == expected_flag
 
@@ -108,6 +116,9 @@ def test_parse_figures_known_log():
         "clock_period = 1E-07\n"
         "final_code = 19\n"
         "scan_flag = 0\n"
+        "loaded_code = 21\n"
+        "loaded_frame = 42\n"
+        "frame_end = 0\n"
         "Note: Simulation executed from .control section\n"
     )
     figures = parse_figures(log)
