@@ -16,5 +16,10 @@ cblock rf_block rf_in 1n
 ac lin 105 0.4g 3g
 let gain_db = db(v(rf_out)/v(rf_in))
 meas ac gain_min_db min gain_db
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt gain_db
 .endc
 .end

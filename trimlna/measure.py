@@ -115,27 +115,41 @@ def s11_max_db(network, fmin=0.4e9, fmax=3e9):
 
 def k_min(network, fmin=10e6, fmax=20e9):
     """Least Rollett stability factor K over fmin to fmax inclusive."""
-    s = _band_s(network, fmin, fmax, nports=2)
+    return float(np.min(rollett_k(_band_s(network, fmin, fmax, nports=2))))
+
+
+def rollett_k(s):
+    """Rollett stability factor K at each frequency of two-port S-parameters, shape (n, 2, 2)."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     loop = np.abs(s12 * s21)
     if np.any(loop == 0):
-        raise ValueError("S12 S21 is zero inside the band, so K is undefined")
+        raise ValueError("S12 S21 is zero, so K is undefined")
     delta = s11 * s22 - s12 * s21
-    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
-    return float(np.min(k))
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
 
 
-def read_wrdata(path, vector=None):
-    """Time and one vector from a file written by wrdata with wr_singlescale and wr_vecnames."""
+def read_text(path):
+    """A file's text, with a missing or unreadable file as a ValueError."""
     path = Path(path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def read_wrdata(path, vector=None, scale="time"):
+    """Scale and one vector from a file written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise ValueError(f"{path}: file is empty")
 
     header = lines[0]
-    if header[0] != "time" or len(header) < 2 or len(set(header)) != len(header):
+    if header[0] != scale or len(header) < 2 or len(set(header)) != len(header):
         raise ValueError(
-            f"{path}: header must be 'time' and distinct vector names "
+            f"{path}: header must be {scale!r} and distinct vector names "
             f"(wr_singlescale and wr_vecnames set), got {' '.join(header)!r}"
         )
     if vector is None:
@@ -143,7 +157,7 @@ def read_wrdata(path, vector=None):
             raise ValueError(f"{path}: several vectors {header[1:]}, name the one to use")
         vector = header[1]
     if vector not in header[1:]:
-        raise ValueError(f"{path}: no vector {vector!r} among {header[1:]}")
+        raise ValueError(f"{path}: header names no vector {vector!r}, only {header[1:]}")
 
     rows = lines[1:]
     for number, row in enumerate(rows, start=2):

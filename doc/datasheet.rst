@@ -1,0 +1,177 @@
+TheTrimLNA datasheet
+====================
+
+TheTrimLNA is a wideband shunt-feedback low-noise amplifier for IHP SG13G2, built
+from sg13_lv devices only. It amplifies 0.4 to 3 GHz from a 50-ohm source into the
+next stage's gate pair (150 fF) with one 1.08 to 1.32 V supply over -20 to 85 C.
+A cascoded common-source input M1 drives an rppd load. A degenerated source follower
+M3 feeds the output back to the input through Cfb and sets the input match. Its
+second-order current is cancelled by a positive-feedback device M4 on the same node,
+which is what lifts the IIP3. The cancellation holds only near one ratio of I_D4 to
+I_D3, so I_D4 comes from a 5-bit current DAC whose code is searched on the tester.
+With TEST asserted, replicas of I_D4 and I_D3 and a comparator drive a SAR search in
+the trim logic, which shifts the code out for storage. After power-up the stored code
+is loaded back through the scan input.
+
+Pins
+----
+
+=========== ============= ==========================================================
+Pin         Direction     Function
+=========== ============= ==========================================================
+rf_in       input         RF input at M1's gate bias; AC-couple the 50-ohm source
+rf_out      output        RF output, rated into 150 fF
+vdd, vss    supply        1.08 to 1.32 V
+en_pf       input         high enables I_D4; TEST forces it on
+test        input         TEST: replicas, comparator and mux on, rising edge starts the search
+clk         input         tester clock, 10 MHz in TEST and for the code load
+rst_n       input         logic reset, active low; resets the code to 16
+scan_in     input         code to load, MSB first, with TEST low
+load        input         applies the shifted-in code at the next rising clock edge
+scan_out    output        code and end-of-range flag, MSB first
+atest_sel   input         atest carries vr4 when low, vr3 when high
+atest       analog output replica voltages for the tester, open when TEST is low
+=========== ============= ==========================================================
+
+Performance
+-----------
+
+The figures below hold over the four sign-off corners: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Min and max are
+over those corners and typical is tt. The view says how each figure was made.
+*Extracted* means the sign-off run (``make test``, the whole ``.ci/run`` on a fresh
+clone) with the core and the I_D4 DAC simulated from their extracted layouts
+(capacitance only) and the other blocks from their schematics. *Schematic* means
+``signoff sim signoff/trimlna.toml ac sparam noise stability --schematic``. *Model*
+means ``make model`` (the model bench, whose parameters come from block simulations
+at each corner). Figures marked open miss the specification's limit and stay in the
+pending list with their reason.
+
+=============================================== ======== ======== ======== ========== ==========
+Figure                                          Min      Typ      Max      Limit      View
+=============================================== ======== ======== ======== ========== ==========
+Gain, least over 0.4 to 3 GHz (dB)              9.94     10.93    11.65    >= 10      extracted (open at ss_hot)
+Gain, least over 0.4 to 3 GHz (dB)              10.66    11.56    12.18    >= 10      schematic
+S11, greatest over 0.4 to 3 GHz (dB)            -8.34    -8.34    -7.86    <= -8      extracted (open at ss_cold, ff_cold)
+S11, greatest over 0.4 to 3 GHz (dB)            -9.63    -9.57    -8.91    <= -8      schematic
+NF at 1 GHz (dB)                                3.43     3.87     4.18     <= 4.5     extracted
+Rollett K, least, 10 MHz to 20 GHz, codes 0, 31 1.28     1.30     1.41     >= 1       extracted
+IIP3 after trim, -30 dBm tones (dBm)            -0.23    0.70     1.88     >= -6      extracted
+IIP3 improvement over I_D4 off (dB)             6.57     6.62     7.31     >= 6       extracted
+IIP3 after trim, -20 dBm tones (dBm)            -1.00    0.15     0.15     >= -6      extracted
+IIP3, code held from 1.2 V and 27 C (dBm)       -0.12    0.70     1.81     >= -6      extracted
+I_D4/I_D3 error after trim (%)                  0.69     0.96     1.47     <= 5       extracted
+I_D4/I_D3 error, 40 mismatch samples at tt (%)  0.06              2.86     <= 5       extracted
+I_D4/I_D3 error with the code held (%)                            2.38     <= 5       extracted
+Code found by the search                        12       15       18       2 to 29    extracted
+Search length (clock cycles)                    55       55       55       <= 64      extracted
+Start-up settling (us)                          6.5      7.4      9.0      <= 20      extracted
+Supply power, TEST low (mW)                              12.64             <= 15      extracted, tt only
+Sensing blocks' current, TEST low (uA)          0.13     0.20     0.33     <= 1       extracted
+Whole chain, search then IIP3 (dBm)                      0.78              >= -6      extracted, tt only
+=============================================== ======== ======== ======== ========== ==========
+
+The specification's stretch rows gate nothing. IIP3 after trim at tt is 0.70 dBm
+against at least 0 dBm (met), and NF at 1 GHz at tt is 3.87 dB against at most
+3.5 dB (not met, on the pending list); both come from the sign-off run with the core
+and DAC extracted.
+
+The IIP3 figure depends on the tone level, because the cancellation leaves a
+residue of higher order. With -20 dBm tones the IM3 slope between -25 and -20 dBm
+is 3.05 to 3.65 dB/dB and the improvement is 2.61 to 6.31 dB (extracted, sign-off
+run). The IIP3 plot against tone level shows the trend at tt.
+
+The model against the transistors
+---------------------------------
+
+The model (trimlna/model.py) is a power series of the core's currents. The bench
+``model`` simulates the whole circuit at every code, holds the core's nets at their
+bias and sweeps each device's gate by 40 mV either side. A polynomial fit gives gm,
+gm' and gm'' of the input stage, of M3 with its source resistor and of M4. An AC
+point at 1.5 GHz gives the voltage gain at the tones and the share of the output
+that Cg3 and Cg4 pass to the gates (0.96 and 0.91 at tt), which is where most of the
+difference from a low-frequency series lies. The same command searches the code and
+runs the two-tone transient at it. At tt (``signoff sim signoff/trimlna.toml model
+--corner tt``, core and DAC extracted) it gives:
+
+========================================= ============ ============
+Figure                                    Model        Transistors
+========================================= ============ ============
+IIP3 at the searched code 15 (dBm)        -1.68        0.70
+Improvement over I_D4 off (dB)            4.62         6.62 (iip3 bench)
+Cancellation of M3's second-order current 0.99
+NF (dB)                                   4.22         3.87 (noise bench)
+Code of the highest IIP3                  31           15 (search)
+========================================= ============ ============
+
+The model is within 2.38 dB of the transistors against a limit of 3 dB. It is
+pessimistic, because it is quasi-static at 1.5 GHz and treats Cfb as a short. Its
+IIP3 keeps rising with code, by 0.05 dB a code, because M3's own gm'' term is larger
+than the second-order residue there. So the model's best code is the top of the range,
+while the transistors peak near the search's code. The model is used for trends and
+for the budget lines in the sizing script, never to choose the code.
+
+Trim logic timing
+-----------------
+
+The trim logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` at a
+10 MHz clock, repaired at the slow and fast Liberty corners with a 5 % derate. The
+flow run (``signoff sim signoff/trimlna.toml flow``) gives a worst setup slack of
+76.99 ns at the slow corner, a worst hold slack of 0.203 ns at the fast corner (reset
+removal on rst_n) and no detailed-routing violations. The flow extracts one nominal
+set of parasitics, which both corners use.
+
+Tester procedure
+----------------
+
+1. Ramp vdd to its value with test, load and scan_in low. Hold rst_n low for at least
+   two clock cycles, then release it. The code register now holds the nominal code 16.
+2. Wait 20 us for the constant-gm bias to settle.
+3. Run clk at 10 MHz and assert test synchronously to clk. The SAR waits 8 cycles,
+   decides one bit every 8 cycles from the MSB down, then shifts the result out.
+   done rises 55 cycles after the rising edge of test.
+4. Read scan_out on the five rising clock edges before done rises. The bits are the
+   code, MSB first, followed by the end-of-range flag on the sixth. The flag is high
+   when the search ended on code 0 or 31, which means the part could not reach its
+   design ratio and should be rejected.
+5. Release test. The code stays applied while power is on. Store the five code bits
+   (in production, the fuses).
+6. After each power-up and reset, keep test low, shift the stored code in on scan_in,
+   MSB first, one bit per rising clock edge, and assert load for one rising edge. The
+   code is applied at that edge, and the same six-bit frame (code and flag) then
+   shifts out on scan_out for a read-back check.
+7. Optionally, with test high, atest carries vr4 (atest_sel low) or vr3 (atest_sel
+   high) for a DC check of the replicas.
+
+A search always overrides a loaded code. en_pf low removes I_D4 for characterisation.
+
+Area
+----
+
+============================================= ========== ============================
+Block                                         um2        Source
+============================================= ========== ============================
+Core (lna_core), drawn                        19,260     measured on the drawn layout
+I_D4 DAC (dac_id4), drawn                     5,103      measured on the drawn layout
+Bias, replicas, comparator, test mux          7,000      estimated, see below
+Trim logic, routed                            3,451      the flow run (``make flow``), 194 cells
+============================================= ========== ============================
+
+The estimate for the undrawn analog blocks is four times their gate and resistor
+area (1,740 um2 from the netlists), the ratio that the drawn DAC shows. The total,
+about 0.03 mm2 before the top-level wiring, is dominated by the MIM
+capacitors (Cfb 9 pF, and Cg3, Cg4 and the bias bypasses at 2 pF each).
+
+Plots
+-----
+
+Each plot names its run in its title. They are made by ``make plots``.
+
+.. image:: plots/gain.png
+.. image:: plots/s11.png
+.. image:: plots/nf.png
+.. image:: plots/stability.png
+.. image:: plots/iip3.png
+.. image:: plots/model_iip3.png
+.. image:: lna_core_layout.png
+.. image:: dac_id4_layout.png
