@@ -8,7 +8,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins model flow plots clean
 
 all: rtl tables cells layout
 
@@ -82,6 +82,21 @@ crossings: all
 	rm -f build/crossings.log
 	for bench in $(CROSSING_BENCHES); do signoff sim sweeps/crossings.toml $$bench 2>&1 | tee -a build/crossings.log; done
 	@! grep -q 'not measured' build/crossings.log
+
+# datasheet plots from signoff sim runs, core and DAC extracted; the runs go to build/plots
+plots: all
+	$(PYTHON) -m trimlna.plots --out doc/plots
+
+# trim logic through the kit's OpenROAD flow; outputs in build/flow
+flow:
+	bash benches/flow.sh
+
+# the model's IIP3, improvement and NF against code at every corner, beside the transistors' trimmed IIP3
+model: all
+	mkdir -p build
+	signoff sim $(CONFIG) model 2>&1 | tee build/model.log
+	@for folder in build/signoff/trimlna.sim.model/spec/model/*/; do echo "$$folder"; cat "$$folder/command.log"; done
+	@! grep -q 'not measured' build/model.log
 
 # Vds - Vdsat of every stacked device at codes 0 and 31, sign-off corners and crossings, outside CI
 margins: all

@@ -193,3 +193,40 @@ cmp       output      sampled comparator decision
 atest_sel input       atest carries vr4 when low, vr3 when high
 atest     output      test pad, open with TEST low
 ========  ==========  ==========================================================
+
+Trim logic
+----------
+
+The trim logic (rtl/trim_sar.sv) sits outside the analog top cell and drives
+code0 to code4 from cmp. With test high it runs the SAR search, and with test low
+it keeps the code. Production stores the searched code, so the logic also takes it
+back after power-up. With test low, scan_in is shifted into a 5-bit register on
+every rising clock edge, and a rising edge with load high applies that register to
+the code and sends the same six-bit frame (code and end-of-range flag) out on
+scan_out. A search always overrides a loaded code. The logic goes through the kit's
+OpenROAD flow by flow/run.sh, at 10 MHz with the slow and fast Liberty corners and
+a 5 % derate.
+
+========  ==========  ==========================================================
+Pin       Direction   Function
+========  ==========  ==========================================================
+scan_in   input       code to load, MSB first, with test low
+load      input       applies the shifted-in code at a rising clock edge
+scan_out  output      code and end-of-range flag, MSB first
+done      output      high from the end of the search until test falls
+========  ==========  ==========================================================
+
+Model
+-----
+
+trimlna/model.py is the power series of the core's currents. The input stage, M3
+with its source resistor, and M4 each give gm, gm' and gm'' at their bias. The
+second-order currents of M3 and M4 at fb are -g3' (1 + k3 A)^2 / 2 and
+gm4' (k4 A)^2 / 2 per volt squared at the input, where A is the gain at the tones
+and k3 and k4 are the shares of the output that Cg3 and Cg4 pass to the gates. Their
+ratio is the cancellation. The cubic sum adds the devices' own gm'' terms and the
+second-order products that the feedback returns, and sets IIP3. NF comes from the
+noise shares, with M1 and RL referred to the input through the feedback factor
+(1 + G rs)^2. The sizing script builds the same model from the gm/ID tables, and the
+model bench builds it from DC sweeps and an AC point of the whole circuit at each
+code.

@@ -160,7 +160,7 @@ the schematic run is `signoff sim` of the bench named with ``--schematic``.
      - The trim added error: 7.45 % trimmed against 3.6 % untrimmed.
      - Replicas are whole fingers of the devices they copy, two M4 copies, loads
        of equal rppd units; 4.81 % at 3.2 sigma in the sizing script.
-     - ratio_mismatch row: 2.87 % at worst over 40 samples
+     - ratio_mismatch row: 2.86 % at worst over 40 samples
    * - 15
      - IIP3 moved with the tone level, and the IM3 slope was far from 3.
      - Own rows with -20 dBm tones print IIP3, the improvement and the slope.
@@ -252,7 +252,7 @@ corners and the three crossings).
      - minor
      - The systematic term is now small: the replica copies of fb sit within 5 mV
        of fb at tt (failure notes, Replica copies of fb low at ss_hot).
-     - ratio_mismatch row: 2.87 %
+     - ratio_mismatch row: 2.86 %
    * - 28
      - ff hot at 1.08 V is missing from the budget corners.
      - minor

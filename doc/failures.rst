@@ -320,3 +320,61 @@ The standby bench stood in for the core's bias bypass capacitors with ideal 2 pF
 capacitors, where the kit has cap_cmim. They are now cap_cmim of the core's size;
 the row moved by less than 0.02 uA (`signoff sim` of the standby bench at every
 corner, schematic of the sensing blocks).
+
+Model against the transistors
+-----------------------------
+
+The first model bench fitted each device's power series from DC sweeps and took the
+feedback gates as shorted to the output. At tt (``signoff sim signoff/trimlna.toml
+model --corner tt``, core and DAC extracted) it gave -2.89 dBm against the
+transistors' 0.70 dBm, 3.59 dB apart, and an improvement of only 0.4 dB. Three
+things were missing, each found by comparing the model's terms with the circuit:
+
+- Cg3 and Cg4 pass only 0.96 and 0.91 of the output to the gates at 1.5 GHz, against
+  the gates' own capacitance, and the gain at the tones is 4.24 against 4.75 at low
+  frequency. Both come from an AC point at each code now, so M4's share of the
+  cancellation falls from 1.16 to 0.99. The error fell to 2.60 dB.
+- The far end of Rb and the cascode gate sit behind the bias branches at DC, so the
+  sweep read Rb as 1155 ohm. Holding vb1 and vbc at their bias (as their bypass
+  capacitors do at RF) gives 697 ohm.
+- With I_D4 removed the follower carries the sink current alone. The model's
+  improvement now uses a follower swept at that bias, which gives 4.62 dB against the
+  transistors' 6.62 dB.
+
+The model is now 2.38 dB from the transistors. What remains is the quasi-static
+treatment of Cfb and of the difference and sum frequencies. The model's IIP3 still
+rises with code, so its best code is 31 while the search ends on 15.
+
+Looser tolerance in the trim bench
+----------------------------------
+
+To shorten CI, the trim bench was given ``reltol=1e-3`` of its own. At tt and over
+15 mismatch samples the codes and errors matched the run at 1e-4 to 0.0001
+percentage points, and each run took 15 % less time. In the whole sign-off run two
+of the 40 samples then stopped with "timestep too small" 1.1 us into the transient,
+so the bench keeps the configuration's 1e-4.
+
+Trim searches set the CI time
+-----------------------------
+
+The whole sign-off run took 74 minutes on 8 cores against the 30 aimed at, of which
+the 45 trim searches took 16,500 CPU-seconds (70 minutes and 13,700 CPU-seconds in
+the next run of the same benches). A 2 us copy of the tt search (core and
+DAC extracted), run by hand with ``.option acct`` on one thread, took 90 s for 2196 accepted and 775
+rejected time points, with 85 % of the points within 5 ns of a clock edge: the kit
+flip-flop that samples the comparator switches in about 20 ps, and at the kit's
+``reltol=1e-4`` that takes about 25 steps of 8 ps and 20 more while the step grows
+back. Device evaluation took 90 % of the time, and the extracted DAC holds 312 of
+the run's 600 transistors.
+
+- Ending the transient at 7 us with a 10 ns step cap saved the idle time after the
+  search (the cap itself costs little: without it the step is held to the 1 ns
+  print step and the copy took 3725 points).
+- A breakpoint-free clock (a tanh of a sine with 1 ns edges) in place of the pulse
+  source gave 2200 points against 2196: the corners of the pulse are not what sets
+  the steps.
+- A looser tolerance failed earlier (above).
+
+What is left is about 9 % from starting the search earlier and ending the window
+sooner, which does not close the gap on this machine. The CI time stays over its aim
+and is stated in the README.

@@ -56,7 +56,7 @@ marked open are listed, with their reason, in `signoff/pending`.
 | IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | 0.15 | -0.16 | -1.00 | -0.43 |
 | Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.81 | 2.61 | 4.50 | 6.31 |
 | IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.06 | 3.65 | 3.05 | 3.51 |
-| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.96 | 1.04 | 1.47 | 0.69 |
+| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.96 | 1.02 | 1.47 | 0.69 |
 | Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 0.49 | 2.79 | 1.62 | 1.98 |
 | Code found (own rows) | 2 to 29 | extracted, sign-off run | 15 | 18 | 15 | 12 |
 | Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.37 | 2.38 | 2.38 | 2.38 |
@@ -66,13 +66,42 @@ marked open are listed, with their reason, in `signoff/pending`.
 | Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.78 |  |  |  |
 | Sensing blocks, TEST low (uA, own row) | <= 1 | extracted, sign-off run | 0.20 | 0.16 | 0.13 | 0.33 |
 | Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.96 |  |  |  |
+| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.70 |  |  |  |
+| Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.87 (open) |  |  |  |
+| Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, model run | 2.38 |  |  |  |
+| Trim logic: setup slack at slow, hold slack at fast, 5 % derate (ns) | >= 0 | routed, flow run | 76.99, 0.203 |  |  |  |
+| Trim logic: detailed-routing violations | 0 | routed, flow run | 0 |  |  |  |
 
 Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
-error of 0.06 to 2.87 % and an untrimmed one of at most 4.11 %. The logic bench
-reports 0 failures and 0 unknown outputs after reset. That run (the whole `.ci/run` on a fresh clone) took 29.6 minutes
-on 8 cores. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+error of 0.06 to 2.86 % and an untrimmed one of at most 4.11 %. The logic bench
+reports 0 failures and 0 unknown outputs after reset. That run (the whole `.ci/run` on a fresh clone) took 70 minutes
+on 8 cores, over the 30 minutes aimed at (74 minutes in the run before it). Its 45 trim
+searches alone took 13,700 CPU-seconds (29 minutes of 8 cores): each holds the extracted DAC and the kit
+flip-flop, whose switching sets about 45 time steps at every clock edge, over 70
+clock cycles. This machine ran the same trim deck 2.2 times slower than the one on
+which an earlier commit's whole run took 35.5 minutes (306 s against 140 s for one
+search at tt, `signoff sim signoff/trimlna.toml trim --corner tt --samples 0`).
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
+
+The flow run is `signoff sim signoff/trimlna.toml flow`, the trim logic through the
+kit's OpenROAD flow (`make flow`, 194 cells, 3,451 um2). The model run is `signoff sim signoff/trimlna.toml model --corner tt` (the row's
+own bench, also part of the sign-off run). At tt the model gives -1.68 dBm at the
+searched code 15 against the transistors' 0.70 dBm, an improvement of 4.62 dB and NF
+of 4.22 dB, and its best code is 31. `make model` prints the same at every corner,
+code by code. The datasheet (doc/datasheet.rst) gives every figure with min, typical
+and max, its view and run, the tester procedure, the area and the plots.
+
+Planted faults, each a patch that CI applies to a copy: the logic keeps a trial bit
+the wrong way round (caught by the logic bench), Cg4 taken from the cascode node
+(caught by the stability row), a DAC unit on the wrong bit line (caught by LVS), and
+M4 drawn at 0.13 um while its reference and replicas stay at 0.5 um (caught by the
+held-code ratio row, 16 to 71 % over the corners in the sign-off run's fault check,
+core schematic and DAC extracted). With that last patch applied to a copy, `signoff sim
+signoff/trimlna.toml model --corner tt` (model against the same view) prints I_D4/I_D3 of 0.243 at the searched code instead of 0.446, a cancellation of
+1.56 instead of 0.99, and a best code of 0 instead of 31 (those three from the model run
+above, core extracted).
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of supply,
 temperature and passives (results on the Crossings page in doc/), and `make
@@ -115,7 +144,7 @@ configuration.
 | Comparator | cells/comparator.spice | five-transistor OTA, mirror gain stage, NOR output held low with TEST low |
 | Test mux | cells/test_mux.spice | transmission gates from vr4 and vr3 to atest |
 | Top | cells/trimlna.spice | the blocks above, kit buffers on the code lines, kit flip-flop on the decision |
-| Trim logic | rtl/trim_sar.sv | SAR search, code register, scan shift-out |
+| Trim logic | rtl/trim_sar.sv, flow/ | SAR search, code register, scan shift-out, code load on scan_in and load with TEST low; through the kit's OpenROAD flow by flow/run.sh |
 
 ## Pins
 
@@ -142,7 +171,12 @@ supply pins of M3 and M4 are brought out of the top cell rather than tied inside
    bit every 8 cycles, MSB first.
 3. Read scan_out: five code bits MSB first, then a flag that is high for code 0 or 31.
    The search takes 55 cycles from test rising to done.
-4. Lower test. The code is held until the next search or reset.
+4. Lower test. The code is held until the next search or reset. Store it.
+5. After each power-up, with test low, shift the stored code in on scan_in (MSB
+   first) and assert load for one clock edge. The code is applied and reads back on
+   scan_out.
+
+The datasheet gives the procedure in full.
 
 ## Using it
 
@@ -157,4 +191,6 @@ against the locked limits. On a fresh machine:
   mismatch sample, and the drawn core and DAC alone), and the pending list.
 
 `.ci/run` installs what is missing and calls `make test`. The pages in doc/
-(Architecture, Design review, Failure notes and Crossings) explain the design.
+(Datasheet, Architecture, Design review, Failure notes and Crossings) explain the
+design. `make model` prints the model against code at every corner, and `make plots`
+draws the datasheet's plots from `signoff sim` runs.
