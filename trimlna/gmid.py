@@ -1,6 +1,7 @@
 """gm/ID tables of the sg13_lv devices, built from DC sweeps of the PDK models in ngspice."""
 
 import argparse
+import bisect
 import os
 import re
 import subprocess
@@ -244,6 +245,10 @@ def generate(out, devices=DEVICES, corners=tuple(CORNERS)):
 
 # Lookup
 
+# Curves read from every table entry against Vgs
+CURVES = ("log_id", "gm_id", "gm1_gm", "gm2_gm", "gds_id", "gmb_gm", "vth", "vdsat", "cgg_per_um")
+
+
 class Table:
     def __init__(self, data):
         self.device = str(data["device"])
@@ -256,6 +261,11 @@ class Table:
         self.vgs = data["vgs"]
         self.fields = {name: data[name] for name in
                        ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "gm1", "gm2")}
+        self._axes = {name: [float(value) for value in axis] for name, axis in
+                      (("l", self.l), ("vds", self.vds), ("vsb", self.vsb), ("finger", self.finger))}
+        self._log_axes = {name: [float(value) for value in np.log(self._axes[name])] for name in ("l", "finger")}
+        self._vgs = [float(value) for value in self.vgs]
+        self._curves = {}
 
     def _bracket(self, axis, value, name, log=False):
         low, high = axis[0], axis[-1]
@@ -264,48 +274,64 @@ class Table:
             raise ValueError(f"{name}={value} outside table range {low}..{high}")
         if axis.size == 1:
             return [(0, 1.0)]
-        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, axis.size - 2))
-        a, b, x = axis[index], axis[index + 1], value
+        points = self._axes[name]
+        index = min(max(bisect.bisect_left(points, value) - 1, 0), len(points) - 2)
         if log:
-            a, b, x = np.log(a), np.log(b), np.log(value)
-        fraction = float(np.clip((x - a) / (b - a), 0.0, 1.0))
+            logs = self._log_axes[name]
+            a, b, x = logs[index], logs[index + 1], float(np.log(value))
+        else:
+            a, b, x = points[index], points[index + 1], value
+        fraction = min(max((x - a) / (b - a), 0.0), 1.0)
         return [(index, 1.0 - fraction), (index + 1, fraction)]
 
+    def _curve(self, i, j, k, m):
+        """The curves of one table entry against Vgs, rows in CURVES order, with their slopes."""
+        key = (i, j, k, m)
+        if key not in self._curves:
+            values = {name: array[i, j, k, m] for name, array in self.fields.items()}
+            # current interpolated in log, since it scales roughly as W/L
+            curve = {
+                "log_id": np.log(values["id"]),
+                "gm_id": values["gm"] / values["id"],
+                "gm1_gm": values["gm1"] / values["gm"],
+                "gm2_gm": values["gm2"] / values["gm"],
+                "gds_id": values["gds"] / values["id"],
+                "gmb_gm": values["gmb"] / values["gm"],
+                "vth": values["vth"],
+                "vdsat": values["vdsat"],
+                "cgg_per_um": values["cgg"],
+            }
+            rows = np.array([curve[name] for name in CURVES])
+            slopes = np.diff(rows, axis=1) / np.diff(self.vgs)
+            self._curves[key] = (rows, slopes)
+        return self._curves[key]
+
     def _curve_point(self, i, j, k, m, gm_id, vgs):
-        values = {name: array[i, j, k, m] for name, array in self.fields.items()}
-        # current interpolated in log, since it scales roughly as W/L
-        curve = {
-            "log_id": np.log(values["id"]),
-            "gm_id": values["gm"] / values["id"],
-            "gm1_gm": values["gm1"] / values["gm"],
-            "gm2_gm": values["gm2"] / values["gm"],
-            "gds_id": values["gds"] / values["id"],
-            "gmb_gm": values["gmb"] / values["gm"],
-            "vth": values["vth"],
-            "vdsat": values["vdsat"],
-            "cgg_per_um": values["cgg"],
-        }
+        rows, slopes = self._curve(i, j, k, m)
         if gm_id is not None:
-            ratio = curve["gm_id"]
+            ratio = rows[CURVES.index("gm_id")]
             peak = int(np.argmax(ratio))
             falling = np.minimum.accumulate(ratio[peak:])
             if not falling[-1] <= gm_id <= falling[0]:
                 raise ValueError(
                     f"gm/ID={gm_id} not reached at L={self.l[i]} Vds={self.vds[j]} Vsb={self.vsb[k]} "
-                f"finger={self.finger[m]} "
+                    f"finger={self.finger[m]} "
                     f"(range {falling[-1]:.3g}..{falling[0]:.3g} /V)")
             vgs = float(np.interp(gm_id, falling[::-1], self.vgs[peak:][::-1]))
         elif not self.vgs[0] <= vgs <= self.vgs[-1]:
             raise ValueError(f"vgs={vgs} outside table range {self.vgs[0]}..{self.vgs[-1]}")
-        point = {name: float(np.interp(vgs, self.vgs, array)) for name, array in curve.items()}
-        point["vgs"] = vgs
-        return point
+        # linear in Vgs between the two samples around it, as numpy.interp
+        index = bisect.bisect_right(self._vgs, vgs) - 1
+        if index >= len(self._vgs) - 1:
+            return rows[:, -1], vgs
+        return slopes[:, index] * (vgs - self._vgs[index]) + rows[:, index], vgs
 
     def at(self, l, vds, vsb=0.0, gm_id=None, vgs=None, finger=5.0):
         """Per-um values at one bias, for a device of the given finger width in um."""
         if (gm_id is None) == (vgs is None):
             raise ValueError("give exactly one of gm_id and vgs")
-        total = {}
+        total = np.zeros(len(CURVES))
+        bias = 0.0
         for i, wi in self._bracket(self.l, l, "l", log=True):
             for j, wj in self._bracket(self.vds, vds, "vds"):
                 for k, wk in self._bracket(self.vsb, vsb, "vsb"):
@@ -313,10 +339,13 @@ class Table:
                         weight = wi * wj * wk * wm
                         if weight == 0:
                             continue
-                        for name, value in self._curve_point(i, j, k, m, gm_id, vgs).items():
-                            total[name] = total.get(name, 0.0) + weight * value
-        total["id_per_um"] = float(np.exp(total.pop("log_id")))
-        return total
+                        values, point_vgs = self._curve_point(i, j, k, m, gm_id, vgs)
+                        total += weight * values
+                        bias += weight * point_vgs
+        result = {name: float(value) for name, value in zip(CURVES, total)}
+        result["vgs"] = bias
+        result["id_per_um"] = float(np.exp(result.pop("log_id")))
+        return result
 
 
 def load(device, corner, folder="build/gmid"):
