@@ -357,7 +357,7 @@ so the bench keeps the configuration's 1e-4.
 Trim searches set the CI time
 -----------------------------
 
-The whole sign-off run took 74 minutes on 8 cores against the 30 aimed at, of which
+The whole sign-off run took 74 minutes on the 8 cores of an earlier machine against the 30 aimed at, of which
 the 45 trim searches took 16,500 CPU-seconds (70 minutes and 13,700 CPU-seconds in
 the next run of the same benches). A 2 us copy of the tt search (core and
 DAC extracted), run by hand with ``.option acct`` on one thread, took 90 s for 2196 accepted and 775
@@ -376,5 +376,9 @@ the run's 600 transistors.
 - A looser tolerance failed earlier (above).
 
 What is left is about 9 % from starting the search earlier and ending the window
-sooner, which does not close the gap on this machine. The CI time stays over its aim
-and is stated in the README.
+sooner, which did not close the gap on that machine. On the present machine, which runs
+the trim deck 2.2 times faster, the whole run on a fresh clone took 28 minutes 58 seconds
+and, after the gm/ID lookup was made to keep each table entry's curves (the sizing
+script went from 59 s to 11 s with the same output), 29 minutes 24 seconds: within the
+30 minutes, with the trim searches still over half of the CPU time. The figure is
+stated in the README.

@@ -74,13 +74,15 @@ marked open are listed, with their reason, in `signoff/pending`.
 
 Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
 error of 0.06 to 2.86 % and an untrimmed one of at most 4.11 %. The logic bench
-reports 0 failures and 0 unknown outputs after reset. That run (the whole `.ci/run` on a fresh clone) took 70 minutes
-on 8 cores, over the 30 minutes aimed at (74 minutes in the run before it). Its 45 trim
-searches alone took 13,700 CPU-seconds (29 minutes of 8 cores): each holds the extracted DAC and the kit
+reports 0 failures and 0 unknown outputs after reset. The whole `.ci/run` on a fresh clone with an empty HOME took
+29 minutes 24 seconds on this machine's 8 cores (209 CPU-minutes), within the 30 minutes
+aimed at but with little to spare; the run of the commit before the faster gm/ID lookup
+took 28 minutes 58 seconds. The sign-off run's rows took 1554 s of that, with the cores
+busy to its end. Its 45 trim searches alone took 6,811 s by ngspice's own count
+(about 150 s each, over half of the CPU time): each holds the extracted DAC and the kit
 flip-flop, whose switching sets about 45 time steps at every clock edge, over 70
-clock cycles. This machine ran the same trim deck 2.2 times slower than the one on
-which an earlier commit's whole run took 35.5 minutes (306 s against 140 s for one
-search at tt, `signoff sim signoff/trimlna.toml trim --corner tt --samples 0`).
+clock cycles. An earlier machine ran the same trim deck 2.2 times slower, and the whole
+run there took 70 minutes.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
