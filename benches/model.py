@@ -105,25 +105,26 @@ def points_deck(header, netlist):
     """Searched code, then the operating point at every code with TEST low."""
     measured = " ".join(f"$&v{index}" for index in range(len(FORCED)))
     loads = "\n".join(f"let v{index} = v({net})" for index, net in enumerate(FORCED.values()))
+
+    def state(label):
+        """Operating point, then gain and feedback taps at the tone frequency."""
+        return ["reset", "op", loads, "let i3 = i(vsf)", "let i4 = i(vpf)",
+                f'echo "point {label} $&i3 $&i4 {measured}"',
+                f"ac lin 1 {TONE:.6g} {TONE:.6g}",
+                "let gain = mag(v(rf_out)/v(rf_in))",
+                f"let tap3 = mag(v({FORCED['g3']})/v(rf_out))",
+                f"let tap4 = mag(v({FORCED['g4']})/v(rf_out))",
+                f'echo "tone {label} $&gain $&tap3 $&tap4"']
+
     body = [
         preamble("TheTrimLNA model: searched code and operating points against code", header, netlist),
         "vrf rf_source 0 dc 0 ac 1", "rrf rf_source rf_block 50", "cblock rf_block rf_in 1n",
         ".control", "set numdgt=12", SEARCH,
     ]
     for code in CODES:
-        body += [f"alterparam code = {code}", "reset", "op", loads, "let i3 = i(vsf)", "let i4 = i(vpf)",
-                 f'echo "point {code} $&i3 $&i4 {measured}"',
-                 f"ac lin 1 {TONE:.6g} {TONE:.6g}",
-                 "let gain = mag(v(rf_out)/v(rf_in))",
-                 f"let tap3 = mag(v({FORCED['g3']})/v(rf_out))",
-                 f"let tap4 = mag(v({FORCED['g4']})/v(rf_out))",
-                 f'echo "tone {code} $&gain $&tap3 $&tap4"']
+        body += [f"alterparam code = {code}", *state(code)]
     # I_D4 removed at the searched code, for the improvement
-    body += ["alterparam enable = 0", "alterparam code = $&found", "reset", "op", loads,
-             "let i3 = i(vsf)", "let i4 = i(vpf)", f'echo "point {OFF} $&i3 $&i4 {measured}"',
-             f"ac lin 1 {TONE:.6g} {TONE:.6g}", "let gain = mag(v(rf_out)/v(rf_in))",
-             f"let tap3 = mag(v({FORCED['g3']})/v(rf_out))", f"let tap4 = mag(v({FORCED['g4']})/v(rf_out))",
-             f'echo "tone {OFF} $&gain $&tap3 $&tap4"']
+    body += ["alterparam enable = 0", "alterparam code = $&found", *state(OFF)]
     body += [".endc", ".end"]
     return "\n".join(body)
 
@@ -220,25 +221,20 @@ def build_cores(folder, points, search_code):
 
     print(f"load {rl:.1f} ohm, Rb {rb:.0f} ohm, gm1 {m1.gm * 1e3:.1f} mS, low-frequency gain {m1.gm * rl:.2f}",
           file=sys.stderr)
-    cores = {}
-    for code in CODES:
-        bias = points[code]["v"]
-        voltages, currents = read_sweep(folder / f"sweep_g4_{code}.txt", 1)
-        positive = model.fit_series(voltages, currents[:, 0], bias["g4"])
-        voltages, currents = read_sweep(folder / f"sweep_g3_{code}.txt", 1)
-        follower = model.fit_series(voltages, currents[:, 0], bias["g3"])
+    def device(gate, code):
+        voltages, currents = read_sweep(folder / f"sweep_{gate}_{code}.txt", 1)
+        return model.fit_series(voltages, currents[:, 0], points[code]["v"][gate])
+
+    def core(code, positive):
+        follower = device("g3", code)
         # quasi-static at the tones: the load's magnitude there sets the gain
         tone = points[code]["tone"]
-        cores[code] = model.Core(SOURCE, tone["gain"] / m1.gm, rb, m1, follower, positive,
-                                 follower_gmb=max(fb_conductance - follower.gm, 0.0),
-                                 tap3=tone["tap3"], tap4=tone["tap4"])
-    bias, tone = points[OFF]["v"], points[OFF]["tone"]
-    voltages, currents = read_sweep(folder / f"sweep_g3_{OFF}.txt", 1)
-    follower = model.fit_series(voltages, currents[:, 0], bias["g3"])
-    disabled = model.Core(SOURCE, tone["gain"] / m1.gm, rb, m1, follower, model.OFF,
+        return model.Core(SOURCE, tone["gain"] / m1.gm, rb, m1, follower, positive,
                           follower_gmb=max(fb_conductance - follower.gm, 0.0),
                           tap3=tone["tap3"], tap4=tone["tap4"])
-    return cores, disabled, sink
+
+    cores = {code: core(code, device("g4", code)) for code in CODES}
+    return cores, core(OFF, model.OFF), sink
 
 
 def main():

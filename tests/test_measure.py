@@ -420,6 +420,15 @@ def test_garbled_touchstone_fails_both_posts(tmp_path, text):
         assert result.returncode != 0, figure
 
 
+def test_missing_touchstone_fails_both_posts(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_touchstone(tmp_path / "missing.s2p")
+    for figure in ("s11_max_db", "k_min"):
+        result = run_post("touchstone_post.py", "--figure", figure, "--file", "missing.s2p", folder=tmp_path)
+        assert result.returncode != 0, figure
+        assert "no such file" in result.stderr, figure
+
+
 def test_touchstone_posts_fail_on_missing_file(tmp_path):
     for figure in ("s11_max_db", "k_min"):
         assert run_post("touchstone_post.py", "--figure", figure, "--file", "none.s2p",

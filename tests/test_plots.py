@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from trimlna import plots
+from trimlna import measure, plots
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -79,7 +79,7 @@ def test_curve_rejects_a_missing_file(tmp_path):
 # Touchstone: S11 and K
 
 def test_s11_of_known_network():
-    f, s11 = plots.s11_db(plots.read_network(KNOWN_S2P))
+    f, s11 = plots.s11_db(measure.read_touchstone(KNOWN_S2P))
     assert f == pytest.approx([1e9, 2e9])
 
     # |S11| of 0.5 is -6.02 dB; 10 log10 would give -3.01
@@ -87,7 +87,7 @@ def test_s11_of_known_network():
 
 
 def test_k_of_known_network():
-    f, k = plots.rollett_k(plots.read_network(KNOWN_S2P))
+    f, k = plots.rollett_k(measure.read_touchstone(KNOWN_S2P))
     assert f == pytest.approx([1e9, 2e9])
 
     # 1.65625 and 2.105 by hand; with the sign of |delta|^2 swapped they would be 1.64375 and 1.855
@@ -109,14 +109,6 @@ def test_k_of_a_one_way_network_is_undefined():
     network = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=50)
     with pytest.raises(ValueError, match="zero"):
         plots.rollett_k(network)
-
-
-def test_touchstone_rejects_missing_and_garbled_files(tmp_path):
-    with pytest.raises(ValueError, match="no such file"):
-        plots.read_network(tmp_path / "sparam.s2p")
-    garbled = KNOWN_S2P.read_text().replace("0.3 0.0\n", "0.3\n", 1)
-    with pytest.raises(ValueError):
-        plots.read_network(write(tmp_path / "sparam.s2p", garbled))
 
 
 # Bands and points
@@ -277,37 +269,30 @@ def report(*lines, status=0):
     return [sys.executable, "-c", f"print({chr(10).join(lines)!r}); raise SystemExit({status})"]
 
 
-def test_a_failed_run_raises():
-    with pytest.raises(plots.RunError, match="exited with 3"):
-        plots.run_command(report("", status=3), ["gain"])
+@pytest.mark.parametrize("lines, status, rows", [
+    # a clean run
+    (["row gain, met on the schematic: 10.93 dB"], 0, ["gain"]),
+    # a missed row is a result, shown against its limit
+    (["row gain, missed on the schematic: 9.94 dB"], 1, ["gain"]),
+    # a row outside the plot left unmeasured is only reported
+    (["row iip3, met on the schematic: 0.70 dBm",
+      "row im3_slope_20dbm, not measured: 4 of 4 runs gave no value"], 1, ["iip3"]),
+])
+def test_runs_that_pass(lines, status, rows):
+    plots.run_command(report(*lines, status=status), rows)
 
 
-def test_an_unmeasured_row_of_the_plot_raises():
-    with pytest.raises(plots.RunError, match="gain not measured"):
-        plots.run_command(report("row gain, not measured: 1 of 2 runs gave no value", status=1), ["gain"])
-
-
-def test_an_unmeasured_row_outside_the_plot_is_reported_only():
-    plots.run_command(report("row iip3, met on the schematic: 0.70 dBm",
-                             "row im3_slope_20dbm, not measured: 4 of 4 runs gave no value", status=1), ["iip3"])
-
-
-def test_a_clean_run_passes():
-    plots.run_command(report("row gain, met on the schematic: 10.93 dB"), ["gain"])
-
-
-def test_a_missed_row_is_a_result():
-    plots.run_command(report("row gain, missed on the schematic: 9.94 dB", status=1), ["gain"])
-
-
-def test_an_exit_without_a_row_to_explain_it_raises():
-    with pytest.raises(plots.RunError, match="exited with 1"):
-        plots.run_command(report("row gain, met on the schematic: 10.93 dB", status=1), ["gain"])
-
-
-def test_an_error_after_a_missed_row_raises():
-    with pytest.raises(plots.RunError, match="exited with 2"):
-        plots.run_command(report("row gain, missed on the schematic: 9.94 dB", status=2), ["gain"])
+@pytest.mark.parametrize("lines, status, message", [
+    ([""], 3, "exited with 3"),
+    (["row gain, not measured: 1 of 2 runs gave no value"], 1, "gain not measured"),
+    # an exit of 1 with no missed row to explain it
+    (["row gain, met on the schematic: 10.93 dB"], 1, "exited with 1"),
+    # an error after a missed row
+    (["row gain, missed on the schematic: 9.94 dB"], 2, "exited with 2"),
+])
+def test_runs_that_raise(lines, status, message):
+    with pytest.raises(plots.RunError, match=message):
+        plots.run_command(report(*lines, status=status), ["gain"])
 
 
 # Drawing

@@ -173,7 +173,7 @@ def read_wrdata(path, vector=None, scale="time"):
 def read_touchstone(path):
     """Two-port network from a Touchstone file with its option line, referred to 50 ohm."""
     path = Path(path)
-    text = path.read_text()
+    text = read_text(path)
 
     # Check the layout first, because scikit-rf silently reshapes short rows
     options = []

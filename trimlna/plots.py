@@ -65,14 +65,6 @@ def read_curve(path, scale, vector):
     return f, values
 
 
-def read_network(path):
-    """Two-port network from a Touchstone file written by wrs2p."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    return measure.read_touchstone(path)
-
-
 def s11_db(network):
     """Frequency and |S11| in dB of a network."""
     s11 = np.abs(np.asarray(network.s)[:, 0, 0])
@@ -426,7 +418,7 @@ def gain_plot(args):
 
 def s11_plot(args):
     run = Run("sparam", ["tt", "ss_cold"], ["s11"], args.runs, schematic=args.schematic)
-    curves = band_curves(run, "s11", lambda folder: s11_db(read_network(folder / "sparam.s2p")),
+    curves = band_curves(run, "s11", lambda folder: s11_db(measure.read_touchstone(folder / "sparam.s2p")),
                          "greatest S11", lambda f, s11: s11.max())
     draw_s11(curves, run.caption, args.out / "s11.png")
 
@@ -458,7 +450,7 @@ def stability_plot(args):
     curves = {}
     for corner in run.corners:
         for code in CODES:
-            network = read_network(run.folder(corner, code=code) / "stability.s2p")
+            network = measure.read_touchstone(run.folder(corner, code=code) / "stability.s2p")
             f, k = band(*rollett_k(network), *STABILITY_BAND)
             agree(f"least K at {corner}, code {code}", k.min(), pick(printed, corner, code=code))
             curves[corner, code] = (f, k)
