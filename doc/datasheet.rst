@@ -117,7 +117,7 @@ Trim logic timing
 The trim logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` at a
 10 MHz clock, repaired at the slow and fast Liberty corners with a 5 % derate. The
 flow run (``signoff sim signoff/trimlna.toml flow``) gives a worst setup slack of
-76.99 ns at the slow corner, a worst hold slack of 0.203 ns at the fast corner (reset
+77.01 ns at the slow corner, a worst hold slack of 0.203 ns at the fast corner (reset
 removal on rst_n) and no detailed-routing violations. The flow extracts one nominal
 set of parasitics, which both corners use.
 
@@ -154,7 +154,7 @@ Block                                         um2        Source
 Core (lna_core), drawn                        19,260     measured on the drawn layout
 I_D4 DAC (dac_id4), drawn                     5,103      measured on the drawn layout
 Bias, replicas, comparator, test mux          7,000      estimated, see below
-Trim logic, routed                            3,451      the flow run (``make flow``), 194 cells
+Trim logic, routed                            3,451      the flow run (``make flow``), 213 cells
 ============================================= ========== ============================
 
 The estimate for the undrawn analog blocks is four times their gate and resistor

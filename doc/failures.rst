@@ -357,11 +357,11 @@ so the bench keeps the configuration's 1e-4.
 Trim searches set the CI time
 -----------------------------
 
-The whole sign-off run took 74 minutes on the 8 cores of an earlier machine against the 30 aimed at, of which
-the 45 trim searches took 16,500 CPU-seconds (70 minutes and 13,700 CPU-seconds in
-the next run of the same benches). A 2 us copy of the tt search (core and
-DAC extracted), run by hand with ``.option acct`` on one thread, took 90 s for 2196 accepted and 775
-rejected time points, with 85 % of the points within 5 ns of a clock edge: the kit
+The whole sign-off run took 74 minutes on the 8 cores of an earlier machine against
+the 30 aimed at, of which the 45 trim searches took 16,500 CPU-seconds (70 minutes
+and 13,700 CPU-seconds in the next run of the same benches). A 2 us copy of the tt
+search (core and DAC extracted), run by hand with ``.option acct`` on one thread,
+took 90 s for 2196 accepted and 775 rejected time points, with 85 % of the points within 5 ns of a clock edge: the kit
 flip-flop that samples the comparator switches in about 20 ps, and at the kit's
 ``reltol=1e-4`` that takes about 25 steps of 8 ps and 20 more while the step grows
 back. Device evaluation took 90 % of the time, and the extracted DAC holds 312 of

@@ -19,7 +19,6 @@ export HOLD_SLACK_MARGIN = 0.2
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
-export MAKE_TRACKS = $(TRIM_FLOW_DIR)/tracks.tcl
 
 # Clock tree
 # The Liberty fanout limit of 8 binds the tree too.
@@ -31,10 +30,3 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TRIM_FLOW_DIR)/post_cts.tcl
 export TRIM_SDC_FILE = $(SDC_FILE)
-
-# Routing
-export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
-
-# Fillers without decaps, placed ahead of detailed routing
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/fill.tcl

@@ -69,7 +69,7 @@ marked open are listed, with their reason, in `signoff/pending`.
 | Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.70 |  |  |  |
 | Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.87 (open) |  |  |  |
 | Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, model run | 2.38 |  |  |  |
-| Trim logic: setup slack at slow, hold slack at fast, 5 % derate (ns) | >= 0 | routed, flow run | 76.99, 0.203 |  |  |  |
+| Trim logic: setup slack at slow, hold slack at fast, 5 % derate (ns) | >= 0 | routed, flow run | 77.01, 0.203 |  |  |  |
 | Trim logic: detailed-routing violations | 0 | routed, flow run | 0 |  |  |  |
 
 Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
@@ -88,7 +88,7 @@ signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
 
 The flow run is `signoff sim signoff/trimlna.toml flow`, the trim logic through the
-kit's OpenROAD flow (`make flow`, 194 cells, 3,451 um2). The model run is `signoff sim signoff/trimlna.toml model --corner tt` (the row's
+kit's OpenROAD flow (`make flow`, 213 standard cells without the fillers, 3,451 um2). The model run is `signoff sim signoff/trimlna.toml model --corner tt` (the row's
 own bench, also part of the sign-off run). At tt the model gives -1.68 dBm at the
 searched code 15 against the transistors' 0.70 dBm, an improvement of 4.62 dB and NF
 of 4.22 dB, and its best code is 31. `make model` prints the same at every corner,
