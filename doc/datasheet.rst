@@ -136,10 +136,11 @@ Tester procedure
    design ratio and should be rejected.
 5. Release test. The code stays applied while power is on. Store the five code bits
    (in production, the fuses).
-6. After each power-up and reset, keep test low, shift the stored code in on scan_in,
-   MSB first, one bit per rising clock edge, and assert load for one rising edge. The
-   code is applied at that edge, and the same six-bit frame (code and flag) then
-   shifts out on scan_out for a read-back check.
+6. After each power-up and reset, keep test low and shift the stored code in on
+   scan_in, MSB first, one bit per rising clock edge (five edges). Then hold load high
+   for the next rising edge: it applies the five bits shifted in before it (the bit on
+   scan_in at that edge is not part of the code), and the same six-bit frame (code and
+   flag) then shifts out on scan_out for a read-back check.
 7. Optionally, with test high, atest carries vr4 (atest_sel low) or vr3 (atest_sel
    high) for a DC check of the replicas.
 

@@ -175,8 +175,8 @@ supply pins of M3 and M4 are brought out of the top cell rather than tied inside
    The search takes 55 cycles from test rising to done.
 4. Lower test. The code is held until the next search or reset. Store it.
 5. After each power-up, with test low, shift the stored code in on scan_in (MSB
-   first) and assert load for one clock edge. The code is applied and reads back on
-   scan_out.
+   first, five clock edges), then hold load high for the next edge. That edge applies
+   the five bits, and the code reads back on scan_out.
 
 The datasheet gives the procedure in full.
 
