@@ -35,6 +35,16 @@ let dac_unit_mv = (vdd - v(xdut.xdac.s_base_0) - abs(@n.xdut.xdac.xm_unit_base_0
 let fb_mv = v(xdut.xcore.fb) * 1000
 let x_mv = v(xdut.xcore.x) * 1000
 let out_mv = v(rf_out) * 1000
+* drain current and gm/ID of M1, M3 and M4, for the widths derived from the gm/ID tables
+let m1_id_ma = @n.xdut.xcore.xm_input.nsg13_lv_nmos[ids] * 1000
+let m3_id_ma = @n.xdut.xcore.xm_follower.nsg13_lv_nmos[ids] * 1000
+let m4_id_ma = @n.xdut.xcore.xm_pf.nsg13_lv_nmos[ids] * 1000
+let m1_gm_id = @n.xdut.xcore.xm_input.nsg13_lv_nmos[gm] / @n.xdut.xcore.xm_input.nsg13_lv_nmos[ids]
+let m3_gm_id = @n.xdut.xcore.xm_follower.nsg13_lv_nmos[gm] / @n.xdut.xcore.xm_follower.nsg13_lv_nmos[ids]
+let m4_gm_id = @n.xdut.xcore.xm_pf.nsg13_lv_nmos[gm] / @n.xdut.xcore.xm_pf.nsg13_lv_nmos[ids]
+let s3_mv = v(xdut.xcore.s3) * 1000
+print m1_id_ma m3_id_ma m4_id_ma m1_gm_id m3_gm_id m4_gm_id s3_mv
+
 compose stacked values m1_mv m2_mv m3_mv m4_mv sink_mv follower3_mv follower4_mv pf3_mv pf4_mv sink3_mv dac_unit_mv
 let least_mv = vecmin(stacked)
 print m1_mv m2_mv m3_mv m4_mv sink_mv follower3_mv follower4_mv pf3_mv pf4_mv sink3_mv dac_unit_mv

@@ -8,8 +8,11 @@ from pathlib import Path
 
 import gdstk
 
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+for name in ("PDK_ROOT", "PYTHON_EXE"):
+    if not os.environ.get(name):
+        sys.exit(f"devices: {name} is not set")
+KLAYOUT_PATH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+PYTHON_EXE = os.environ["PYTHON_EXE"]
 
 # Runs under $PYTHON_EXE, which has the klayout module, and writes every requested
 # PCell as a plain cell of its own into one GDS file.

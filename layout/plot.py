@@ -5,7 +5,9 @@ import zlib
 
 import pya
 
-layer_properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("plot: PDK_ROOT is not set")
+layer_properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 width = int(globals().get("width", "900"))
 
 view = pya.LayoutView()

@@ -79,7 +79,9 @@ class Result:
 
 
 def default_layer_map():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise CheckError("PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"])
     return root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 

@@ -196,3 +196,10 @@ def test_generator_fails_without_kit(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         gmid.generate(tmp_path / "out", corners=["tt"])
     assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_generator_fails_with_the_kit_unset(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
+        gmid.generate(tmp_path / "out", corners=["tt"])
+    assert not list(tmp_path.rglob("*.npz"))

@@ -178,6 +178,16 @@ def test_missing_layer_map_fails(tmp_path):
     assert not rule_lines(result.stdout)
 
 
+def test_unset_kit_fails(tmp_path, monkeypatch):
+    case = tomllib.loads((CASES / "m1_wide_space_pass.toml").read_text())
+    gds = write_case(case, tmp_path / "clean.gds")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    result = run_rules(gds)
+    assert result.returncode == 2
+    assert "PDK_ROOT is not set" in result.stderr
+    assert not rule_lines(result.stdout)
+
+
 def test_layer_map_without_a_layer_fails(tmp_path):
     case = tomllib.loads((CASES / "m1_wide_space_pass.toml").read_text())
     gds = write_case(case, tmp_path / "clean.gds")

@@ -10,7 +10,9 @@ from trimlna import sizing
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 TABLES = ROOT / "build" / "gmid"
-SECTIONS = ("Operating point", "Power", "Gain", "Headroom", "Cancellation", "Match", "Stability", "Noise", "Trim")
+SECTIONS = ("Operating point", "Power", "Gain", "Headroom", "Cancellation", "Match", "Stability", "Noise", "Trim",
+            "Widths")
+WIDTH_LINE = re.compile(r"^\s*(M\d) W\s+([\d.]+) um\s+netlist\s+([\d.]+) um", re.M)
 
 # design key, netlist file, instance
 DEVICES = {
@@ -97,6 +99,15 @@ def test_every_budget_printed(printed):
         assert re.search(rf"^{section}\b", printed, re.M), f"section {section} missing"
     header = next(line for line in printed.splitlines() if "limit" in line)
     assert header.split()[1:] == list(sizing.CORNERS)
+
+
+@pytest.mark.parametrize("device", ["m1", "m3", "m4"])
+def test_derived_width_agrees_with_netlist(printed, device):
+    widths = {name.lower(): (float(derived), float(drawn)) for name, derived, drawn in WIDTH_LINE.findall(printed)}
+    derived, drawn = widths[device]
+    netlist = instance(*DEVICES[device])["w"]
+    assert drawn == pytest.approx(netlist)
+    assert derived == pytest.approx(netlist, rel=0.10), f"{device} W {derived} um against netlist {netlist} um"
 
 
 def test_bias_holds_gain_over_corners(printed):

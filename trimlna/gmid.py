@@ -43,7 +43,9 @@ SAVE_CHUNK = 200
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not os.environ.get("PDK_ROOT"):
+        raise FileNotFoundError("PDK_ROOT is not set, so the kit cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 
 def table_path(folder, device, corner):

@@ -54,6 +54,14 @@ DESIGN = {
     "replica_unit": (2.0, 14.39),
     "replica_units": (10, 9),
     "r0": 0.45,
+    # M1, M3 and M4 on the schematic at tt, code 15, TEST high, from the margins bench
+    # (signoff sim sweeps/margins.toml margins --schematic --corner tt --at code=15):
+    # I_D in A, gm/ID in 1/V, Vds and Vsb in V
+    "tt_point": {
+        "m1": (8.555e-3, 10.01, 0.303, 0.0),
+        "m3": (1.343e-3, 6.561, 0.696, 0.504),
+        "m4": (0.598e-3, 8.352, 0.465, 0.0),
+    },
 }
 
 CORNERS = {
@@ -295,6 +303,17 @@ class Corner:
         """Code that an ideal search reaches, nearest r0."""
         return min((self.feedback(code) for code in range(DESIGN["codes"])),
                    key=lambda state: abs(state["ratio"] - DESIGN["r0"]))
+
+
+def derived_widths(table):
+    """Width of M1, M3 and M4 that carries the schematic's current at its gm/ID, from the tables."""
+    widths = {}
+    for name, (current, gm_id, vds, vsb) in DESIGN["tt_point"].items():
+        _, finger, length = DESIGN[name]
+        device = (1, finger, length)
+        vgs = brentq(lambda v: point(table, device, vds, vsb, v)["gm_id"] - gm_id, 0.3, 1.3, xtol=1e-6)
+        widths[name] = finger * current / point(table, device, vds, vsb, vgs)["id"]
+    return widths
 
 
 # Budget formulas, through the power-series model
@@ -577,6 +596,12 @@ def report(corners):
     out.line("replica step at the comparator (mV/LSB)", {n: t["step"] * 1e3 for n, t in trim.items()}, "{:.2f}")
     out.line("untrimmed ratio error, M4 against its DAC diode", {n: t["untrimmed"] * 100 for n, t in trim.items()},
              "{:.1f}")
+
+    out.section("Widths at tt from the schematic's current and gm/ID, code 15")
+    derived = derived_widths(corners["tt"].n)
+    for name, value in derived.items():
+        drawn = width(DESIGN[name])
+        print(f"  {name.upper()} W {value:7.1f} um   netlist {drawn:6.1f} um   ({value / drawn - 1:+.1%})")
 
     out.section("Area")
     mims = [DESIGN["cfb"], DESIGN["cg3"], DESIGN["cg4"]] + [DESIGN["cg3"]] * 3
