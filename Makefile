@@ -66,22 +66,28 @@ pending:
 
 test: pytest sizing rules signoff pending
 
-# trim and measure at typical; a missed row is a result, a bench that gives no value fails
+# trim and measure at typical; a missed row is a result, a row that gets no value fails.
+# signoff sim exits with 1 for a missed row as well, so each run is judged by its values.csv.
 run: all
-	mkdir -p build
-	rm -f build/run.log
-	for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 2>&1 | tee -a build/run.log; done
-	@echo; echo "Rows at typical (core and DAC extracted):"; grep '^row ' build/run.log
-	@! grep -q 'not measured' build/run.log
+	for bench in $(TYPICAL_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/run/$$bench || echo "run: $$bench exited with $$?"; \
+	done
+	@echo; echo "Figures at typical (core and DAC extracted), from each run's values.csv:"
+	status=0; for bench in $(TYPICAL_BENCHES); do \
+	    $(PYTHON) -m trimlna.runs --config $(CONFIG) --bench $$bench --corners tt build/run/$$bench || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings of supply, temperature and passives, outside CI;
-# a missed row is a result, a bench that gives no value fails
+# a missed row is a result, a row that gets no value fails
 CROSSING_BENCHES := ac sparam noise stability iip3 startup trim standby
 crossings: all
-	mkdir -p build
-	rm -f build/crossings.log
-	for bench in $(CROSSING_BENCHES); do signoff sim sweeps/crossings.toml $$bench 2>&1 | tee -a build/crossings.log; done
-	@! grep -q 'not measured' build/crossings.log
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --out build/crossings/$$bench || echo "crossings: $$bench exited with $$?"; \
+	done
+	@echo; echo "Figures at the crossings (core and DAC extracted), from each run's values.csv:"
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    $(PYTHON) -m trimlna.runs --config sweeps/crossings.toml --bench $$bench build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # datasheet plots from signoff sim runs, core and DAC extracted; the runs go to build/plots
 plots: all
@@ -93,15 +99,14 @@ flow:
 
 # the model's IIP3, improvement and NF against code at every corner, beside the transistors' trimmed IIP3
 model: all
-	mkdir -p build
-	signoff sim $(CONFIG) model 2>&1 | tee build/model.log
-	@for folder in build/signoff/trimlna.sim.model/spec/model/*/; do echo "$$folder"; cat "$$folder/command.log"; done
-	@! grep -q 'not measured' build/model.log
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold --out build/model || echo "model: exited with $$?"
+	@for folder in build/model/spec/model/*/; do echo "$$folder"; cat "$$folder/command.log"; done
+	$(PYTHON) -m trimlna.runs --config $(CONFIG) --bench model --corners tt,ss_hot,ss_cold,ff_cold build/model
 
 # Vds - Vdsat of every stacked device at codes 0 and 31, sign-off corners and crossings, outside CI
 margins: all
-	signoff sim sweeps/margins.toml margins --schematic --at code=0,31 2>&1 | tee build/margins.log
-	@! grep -q 'not measured' build/margins.log
+	signoff sim sweeps/margins.toml margins --schematic --at code=0,31 --out build/margins || echo "margins: exited with $$?"
+	$(PYTHON) -m trimlna.runs --config sweeps/margins.toml --bench margins build/margins
 
 clean:
 	rm -rf build spec

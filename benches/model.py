@@ -289,6 +289,7 @@ def main():
     shares = model.noise_shares(core, core.follower.gm * model.GAMMA, sink * model.GAMMA)
     print(f"search_code = {search_code}")
     print(f"model_code = {model.best_code(cores)}")
+    print(f"model_cancellation = {model.cancellation(core):.4f}")
     print(f"model_iip3_dbm = {model.iip3_dbm(core):.4f}")
     print(f"model_improvement_db = {model.improvement_db(core, disabled):.4f}")
     print(f"model_nf_db = {model.noise_figure_db(shares, temperature):.4f}")

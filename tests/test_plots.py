@@ -265,34 +265,49 @@ def test_model_plot_without_its_file_fails(tmp_path):
 
 # Runs
 
-def report(*lines, status=0):
-    return [sys.executable, "-c", f"print({chr(10).join(lines)!r}); raise SystemExit({status})"]
+def fake_run(out, values, status=0):
+    """A command that writes values.csv into out, as signoff sim does, and exits with status."""
+    script = (f"from pathlib import Path; folder = Path({str(out / 'spec')!r}); "
+              f"folder.mkdir(parents=True, exist_ok=True); "
+              f"(folder / 'values.csv').write_text({values!r}); raise SystemExit({status})")
+    return [sys.executable, "-c", script]
 
 
-@pytest.mark.parametrize("lines, status, rows", [
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("values, status, rows, corners", [
     # a clean run
-    (["row gain, met on the schematic: 10.93 dB"], 0, ["gain"]),
+    ("gain,tt,10.93,dB,extracted\n", 0, ["gain"], ["tt"]),
     # a missed row is a result, shown against its limit
-    (["row gain, missed on the schematic: 9.94 dB"], 1, ["gain"]),
+    ("gain,tt,9.94,dB,extracted\n", 1, ["gain"], ["tt"]),
     # a row outside the plot left unmeasured is only reported
-    (["row iip3, met on the schematic: 0.70 dBm",
-      "row im3_slope_20dbm, not measured: 4 of 4 runs gave no value"], 1, ["iip3"]),
+    ("iip3,tt,0.70,dBm,extracted\n", 1, ["iip3"], ["tt"]),
+    # values under parameters count for their corner
+    ("stability,tt code=0.0,1.30,,extracted\nstability,ff_cold code=31.0,1.41,,extracted\n", 0,
+     ["stability"], ["tt", "ff_cold"]),
 ])
-def test_runs_that_pass(lines, status, rows):
-    plots.run_command(report(*lines, status=status), rows)
+def test_runs_that_pass(tmp_path, values, status, rows, corners):
+    plots.run_command(fake_run(tmp_path, HEADER + values, status), tmp_path, rows, corners)
 
 
-@pytest.mark.parametrize("lines, status, message", [
-    ([""], 3, "exited with 3"),
-    (["row gain, not measured: 1 of 2 runs gave no value"], 1, "gain not measured"),
-    # an exit of 1 with no missed row to explain it
-    (["row gain, met on the schematic: 10.93 dB"], 1, "exited with 1"),
-    # an error after a missed row
-    (["row gain, missed on the schematic: 9.94 dB"], 2, "exited with 2"),
+@pytest.mark.parametrize("values, status, message", [
+    ("gain,tt,10.93,dB,extracted\n", 3, "exited with 3"),
+    # unmeasured: values.csv has no line for the row
+    ("", 1, "no value at tt"),
+    ("gain,ss_hot,9.94,dB,extracted\n", 1, "no value at tt"),
+    ("gain,tt,n/a,dB,extracted\n", 1, "not a number"),
+    ("gain,tt,nan,dB,extracted\n", 0, "not finite"),
 ])
-def test_runs_that_raise(lines, status, message):
+def test_runs_that_raise(tmp_path, values, status, message):
     with pytest.raises(plots.RunError, match=message):
-        plots.run_command(report(*lines, status=status), ["gain"])
+        plots.run_command(fake_run(tmp_path, HEADER + values, status), tmp_path, ["gain"], ["tt"])
+
+
+def test_run_without_values_raises(tmp_path):
+    command = [sys.executable, "-c", "raise SystemExit(0)"]
+    with pytest.raises(plots.RunError, match="no such file"):
+        plots.run_command(command, tmp_path, ["gain"], ["tt"])
 
 
 # Drawing

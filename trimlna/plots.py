@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -21,6 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from trimlna import measure  # noqa: E402
+from trimlna.runs import missing_corners, pick, read_values  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/trimlna.toml"
@@ -43,9 +43,6 @@ SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 CAPTION_CHARACTERS = 100
 CORNER_COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
-
-ROW_STATUS = re.compile(r"^row (\S+), (missed|not measured)\b", re.M)
-
 
 class RunError(Exception):
     """A signoff sim run that failed or left a figure unmeasured."""
@@ -104,55 +101,6 @@ def value_at(f, values, frequency):
     if hits.size != 1:
         raise ValueError(f"curve has {hits.size} points at {frequency:g} Hz, expected 1")
     return float(np.asarray(values, dtype=float)[hits[0]])
-
-
-def parse_where(text):
-    """Corner and parameters of a 'where' entry of values.csv, such as 'tt code=0.0'."""
-    words = text.split()
-    if not words:
-        raise ValueError("empty 'where' entry")
-    params = {}
-    for word in words[1:]:
-        name, sign, value = word.partition("=")
-        if not sign or not name:
-            raise ValueError(f"{text!r}: {word!r} is not NAME=VALUE")
-        try:
-            params[name] = float(value)
-        except ValueError:
-            raise ValueError(f"{text!r}: {value!r} is not a number") from None
-    return words[0], params
-
-
-def read_values(path, row):
-    """Values of one row of spec/values.csv, as a list of (corner, parameters, value)."""
-    path = Path(path)
-    reader = csv.DictReader(measure.read_text(path).splitlines())
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise ValueError(f"{path}: header must hold row, where and value, got {reader.fieldnames}")
-    entries = []
-    for record in reader:
-        if record["row"] != row:
-            continue
-        corner, params = parse_where(record["where"] or "")
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise ValueError(f"{path}: row {row} at {record['where']}: {record['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: row {row} at {record['where']} is not finite")
-        entries.append((corner, params, value))
-    if not entries:
-        raise ValueError(f"{path}: no values for row {row}")
-    return entries
-
-
-def pick(entries, corner, **params):
-    """The one value among read_values entries at a corner and parameters."""
-    found = [value for where, given, value in entries if where == corner and given == params]
-    if len(found) != 1:
-        wanted = " ".join([corner] + [f"{name}={value:g}" for name, value in params.items()])
-        raise ValueError(f"{len(found)} values at {wanted}, expected 1")
-    return found[0]
 
 
 def find_run(out, bench, corner, **params):
@@ -284,7 +232,8 @@ class Run:
         return f"{self.command}, {self.view}"
 
     def simulate(self):
-        run_command(["signoff", "sim"] + self.arguments + ["--out", str(self.out)], self.rows)
+        run_command(["signoff", "sim"] + self.arguments + ["--out", str(self.out)], ROOT / self.out,
+                    self.rows, self.corners)
         self.view = run_view(ROOT / self.out)
 
     def folder(self, corner, **params):
@@ -294,8 +243,8 @@ class Run:
         return read_values(ROOT / self.out / "spec" / "values.csv", row)
 
 
-def run_command(command, rows):
-    """Run signoff sim from the project root, echo its output, and fail on an error or on a row it leaves unmeasured."""
+def run_command(command, out, rows, corners):
+    """Run signoff sim from the project root, echo its output, and fail on an error or on a plotted row without a value."""
     print("plots: " + " ".join(command), flush=True)
 
     # the benches' posts call python3, so the project's venv goes first on PATH
@@ -303,17 +252,20 @@ def run_command(command, rows):
     env["PATH"] = os.pathsep.join([str(Path(sys.executable).parent), env.get("PATH", "")])
 
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    print(output, end="", flush=True)
-    statuses = ROW_STATUS.findall(output)
-    unmeasured = [row for row, status in statuses if status == "not measured" and row in rows]
-    if unmeasured:
-        raise RunError(f"{' '.join(command)} left {', '.join(unmeasured)} not measured")
+    print(result.stdout + result.stderr, end="", flush=True)
 
     # signoff sim exits with 1 for a missed row, which the plot shows against its limit,
-    # and for a row outside the plot that the run's settings leave unmeasured
-    if result.returncode != 0 and not (result.returncode == 1 and statuses):
+    # and for a row left unmeasured, which values.csv then lacks
+    if result.returncode not in (0, 1):
         raise RunError(f"{' '.join(command)} exited with {result.returncode}")
+    values = Path(out) / "spec" / "values.csv"
+    for row in rows:
+        try:
+            gaps = missing_corners(values, row, corners)
+        except ValueError as error:
+            raise RunError(f"{' '.join(command)}: {error}") from None
+        if gaps:
+            raise RunError(f"{' '.join(command)} left {row} with no value at {', '.join(gaps)}")
 
 
 # Drawing
