@@ -10,10 +10,10 @@ swing and cancels the second-order current of the source follower M3, as in
 cancellation holds near one ratio I_D4/I_D3 only, so I_D4 is trimmed on the
 tester by a SAR search against replicas of I_D4 and I_D3.
 
-This page describes the design as it now stands. It replaces the bias and the
-trim path of the first plan (TheTrimLNA architecture, revision 2), which missed
-gain, noise and the IIP3 improvement at the slow corners and drifted with supply
-and temperature once trimmed.
+This page describes the design as it now stands. Its bias and trim path replace
+those of the first cut, which missed gain, noise and the IIP3 improvement at the
+slow corners and drifted with supply and temperature once trimmed (Design review,
+Review of the first cut).
 
 Signal path
 -----------
@@ -129,7 +129,7 @@ Budgets
 
 The sizing script (trimlna/sizing.py) prints every budget line at tt, ss_hot,
 ss_cold and ff_cold from the project's gm/ID tables. The main lines at tt and at
-the worst corner:
+the worst corner, as it prints them for the circuit on this page (model):
 
 ==========================================  ========  =============  ===========
 Line                                        tt        worst          corner
@@ -139,10 +139,10 @@ A = gm1 RL                                  4.81      4.75           ss_hot
 RL drop                                     0.47 V    0.49 V         ss_hot
 M1, M2 Vds - Vdsat                          103, 247  98, 97 mV      ss_hot
 fb at code 31                               0.49 V    0.35 V         ss_cold
-M4 Vds - Vdsat at code 31                   288 mV    122 mV         ss_hot
-sink Vds - Vdsat at code 31                 283 mV    120 mV         ss_hot
+M4 Vds - Vdsat at code 31                   285 mV    119 mV         ss_hot
+sink Vds - Vdsat at code 31                 277 mV    114 mV         ss_hot
 power, sizing currents                      11.0 mW                  tt only
-NF estimate                                 4.1 dB    4.3 dB         ss_hot
+NF estimate                                 4.08 dB   4.35 dB        ss_hot
 trim error, 3.2 sigma                       4.8 %                    tt
 ==========================================  ========  =============  ===========
 

@@ -192,10 +192,10 @@ the schematic run is `signoff sim` of the bench named with ``--schematic``.
 Review of the re-balanced architecture
 --------------------------------------
 
-Before the netlists changed, a reviewer who had only the specification and the
-architecture page worked cases on paper and with small benches of their own, with
-sizes of their own choosing where the page gave none. The findings below give the
-reviewer's case, what the project's own circuit shows, and what was done.
+Before the netlists changed, the re-balanced architecture was worked through from
+the specification and the architecture page alone, on paper and with small benches,
+with sizes chosen where the page gave none. The findings below give each case
+worked, what the project's own circuit shows, and what was done.
 Margins come from ``make margins`` (schematic, codes 0 and 31, the four sign-off
 corners and the three crossings).
 
@@ -204,7 +204,7 @@ corners and the three crossings).
    :widths: 4 30 12 30 24
 
    * - #
-     - Case worked by the reviewer
+     - Case worked
      - Severity
      - What the circuit shows, and the fix
      - Covered by

@@ -103,10 +103,16 @@ M4 width against the gm/ID tables
 ---------------------------------
 
 The sizing test compares the widths in the core with those derived from the gm/ID
-tables. M4 comes out 13 % wider than in the netlist because the tables use 5 um
-fingers and the core uses 10 um fingers, which carry 13.7 % more current per um at
-L = 0.5 um. The test stays in as an expected failure until the tables gain a finger
-width axis.
+tables. M4 came out 13 % wider than in the netlist because the tables used 5 um
+fingers and the core used 10 um fingers, which carry 13.7 % more current per um at
+L = 0.5 um, so the test was kept as an expected failure. When the tables gained a
+finger-width axis the test was dropped along with the old width lines, rather than
+turned back into a passing one. It is back: the sizing script now takes the
+current and gm/ID of M1, M3 and M4 from the schematic at tt and code 15 (margins
+bench, ``signoff sim sweeps/margins.toml margins --schematic --corner tt --at
+code=15``) and derives each width from the tables at the device's own finger
+width. It gives 381.7, 28.6 and 39.0 um against 370, 28.8 and 39 um drawn, within
+the test's 10 %.
 
 Rows missed at the corners of the first sign-off run
 ----------------------------------------------------
