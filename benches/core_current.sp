@@ -26,9 +26,6 @@ xdut in out load 0 follower 0 vb1 vbc vb4 vb5 lna_core
 
 .control
 op
-let current_ma = -(i(vload) + i(vfollower)) * 1000
-let input_ma = -i(vload) * 1000
-let follower_ma = -i(vfollower) * 1000
-print current_ma input_ma follower_ma
+.include $ROOT/benches/include/core_current.inc
 .endc
 .end

@@ -12,7 +12,6 @@ xdac_full supply_full 0 vbp vb4_full bias bias bias bias bias bias 0 dac_id4
 
 .control
 op
-let span = i(vfull) / i(vzero)
-print span
+.include $ROOT/benches/include/dac_span.inc
 .endc
 .end

@@ -14,9 +14,6 @@ set search_temp = 27
 
 * the run's own supply and temperature, code held
 op
-let r0 = 0.45
-let ratio = abs(xdut:vss_pf#branch/xdut:vdd_sf#branch)
-let ratio_error_pct = 100*abs(ratio/r0-1)
-print ratio ratio_error_pct
+.include $ROOT/benches/include/held_ratio.inc
 .endc
 .end

@@ -8,6 +8,8 @@ cblock rf_block rf_in 1n
 
 .save i(vdd)
 .tran 10n 20u 0 10n
-.meas tran supply_current avg i(vdd) from=15u to=20u
-.meas tran power_mw param='-supply_current*vdd*1000'
+.control
+run
+.include $ROOT/benches/include/power.inc
+.endc
 .end

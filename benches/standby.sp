@@ -30,11 +30,6 @@ rrst rst_source rst_n 1k
 .tran 1n 3u 0 2n
 .control
 run
+.include $ROOT/benches/include/standby.inc
 .endc
-.meas tran replica_a avg xreplica:vdd#branch from=1u to=3u
-.meas tran comparator_a avg xcomparator:vdd#branch from=1u to=3u
-.meas tran comparator_bias_a avg xcomparator:ibias#branch from=1u to=3u
-.meas tran flip_flop_a avg xsample:vdd#branch from=1u to=3u
-.meas tran mux_a avg xmux:vdd#branch from=1u to=3u
-.meas tran current_ua param='1e6*(abs(replica_a)+abs(comparator_a)+abs(comparator_bias_a)+abs(flip_flop_a)+abs(mux_a))'
 .end
