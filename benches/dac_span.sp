@@ -1,8 +1,9 @@
 TheTrimLNA I_D4 DAC span: supply current at code 31 over code 0
-* vbp from the bias cell's 80/1 um loop mirror at its 115 uA a branch, which each unit copies at 1/210
+.include $ROOT/cells/bias_cgm.spice
+
+* vbp from the bias cell on its own supply, so that only the DACs' currents are read
 vbias bias 0 {vdd}
-iref vbp 0 115u
-xm_mirror vbp vbp bias bias sg13_lv_pmos w=80u l=1u ng=4
+xbias bias 0 vbp vb1 vbc vb5 ibias bias_cgm
 
 * en_pf high, test low; each DAC has its own supply to read
 vzero supply_zero 0 {vdd}
