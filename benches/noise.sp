@@ -3,7 +3,7 @@ TheTrimLNA noise figure at 1 GHz and over 0.4 to 3 GHz, source resistor at 290 K
 .include $ROOT/benches/include/code.inc
 
 vrf rf_source 0 dc 0 ac 1
-rrf rf_source rf_block 50 temp=16.85
+rrf rf_source rf_block 50
 cblock rf_block rf_in 1n
 
 

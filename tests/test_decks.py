@@ -41,12 +41,13 @@ class Run:
 
 
 def run_known(deck, folder, changes=()):
-    """Run a known-answer deck in plain ngspice, after replacing each given line once."""
+    """Run a known-answer deck in plain ngspice, after replacing each given whole line."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = (CASES / deck).read_text()
+    lines = (CASES / deck).read_text().splitlines()
     for old, new in changes:
-        assert text.count(old) == 1, f"{old!r} is not in {deck} exactly once"
-        text = text.replace(old, new)
+        assert lines.count(old) == 1, f"{old!r} is not a line of {deck} exactly once"
+        lines[lines.index(old)] = new
+    text = "\n".join(lines) + "\n"
     path = Path(folder) / deck
     path.write_text(text)
     environment = dict(os.environ, ROOT=str(ROOT))
@@ -93,16 +94,22 @@ def test_noise_figure_of_a_matched_shunt(tmp_path):
     assert run.clean()["nf_db"] == pytest.approx(3.0103, abs=0.005)
 
 
+def test_noise_figure_holds_the_source_at_290k_in_a_hot_circuit(tmp_path):
+    run = run_known("known_noise_figure.cir", tmp_path,
+                    [("rshunt rf_out 0 50 dtemp=-10.15", "rshunt rf_out 0 50 dtemp=-68.15\n.temp 85")])
+    assert run.clean()["nf_db"] == pytest.approx(4.7712, abs=0.005)
+
+
 @pytest.mark.xfail(strict=True, reason="ngspice 45 gives a resistor with temp=16.85 the thermal noise "
-                   "of 317 K, so the noise bench's source rrf overstates F by 27/290")
-def test_noise_figure_with_the_bench_source(tmp_path):
+                   "of 317 K and ignores dtemp beside it, so such a source reads F 27/290 high")
+def test_noise_figure_with_a_source_written_with_temp(tmp_path):
     run = run_known("known_noise_figure.cir", tmp_path,
                     [("rrf rf_source rf_series 50", "rrf rf_source rf_series 50 temp=16.85")])
     assert run.clean()["nf_db"] == pytest.approx(4.7712, abs=0.005)
 
 
 def test_noise_figure_fails_on_a_dead_output(tmp_path):
-    run = run_known("known_noise_figure.cir", tmp_path, [("rshunt rf_out 0 50", "vshort rf_out 0 0")])
+    run = run_known("known_noise_figure.cir", tmp_path, [("rshunt rf_out 0 50 dtemp=-10.15", "vshort rf_out 0 0")])
     without(run, "nf_db")
 
 

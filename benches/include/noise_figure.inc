@@ -1,4 +1,11 @@
 * Noise figure of a 50-ohm source vrf into rf_out, over 0.4 to 3 GHz and at 1 GHz
+* source resistor rrf at 290 K
+* ngspice 45 gives a resistor written with temp= the noise of temp + 300.15 K, at any circuit
+* temperature, so rrf is held at 290 K by a dtemp taken from an operating point instead.
+op
+let source_offset = 16.85-@rrf[temp]
+alter rrf dtemp = source_offset
+
 * 0.4 to 3 GHz in 200 MHz steps, so that 1 GHz is the fourth point
 noise v(rf_out) vrf lin 14 0.4g 3g
 
