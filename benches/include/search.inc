@@ -2,8 +2,7 @@
 * The circuit is reset at the code found with test low. A deck that sets
 * search_vdd and search_temp searches at that supply and temperature instead of the
 * corner's, with test driven to that supply, and the final reset returns to the corner.
-* signoff reads this file into the deck's .control block. Plain ngspice takes no
-* .include there, so the decks that use it run through signoff sim only.
+* Decks read this file inside their .control block, which ngspice 45 accepts.
 alterparam testing=1
 let found = 0
 let step = 16
