@@ -101,14 +101,14 @@ def run(deck, folder, name):
     return text
 
 
-def points_deck(header, netlist):
+def points_deck(header, netlist, vdd):
     """Searched code, then the operating point at every code with TEST low."""
     measured = " ".join(f"$&v{index}" for index in range(len(FORCED)))
     loads = "\n".join(f"let v{index} = v({net})" for index, net in enumerate(FORCED.values()))
 
     def state(label):
         """Operating point, then gain and feedback taps at the tone frequency."""
-        return ["reset", "op", loads, "let i3 = i(vsf)", "let i4 = i(vpf)",
+        return ["op", loads, "let i3 = i(vsf)", "let i4 = i(vpf)",
                 f'echo "point {label} $&i3 $&i4 {measured}"',
                 f"ac lin 1 {TONE:.6g} {TONE:.6g}",
                 "let gain = mag(v(rf_out)/v(rf_in))",
@@ -121,10 +121,14 @@ def points_deck(header, netlist):
         "vrf rf_source 0 dc 0 ac 1", "rrf rf_source rf_block 50", "cblock rf_block rf_in 1n",
         ".control", "set numdgt=12", SEARCH,
     ]
-    for code in CODES:
-        body += [f"alterparam code = {code}", *state(code)]
+    # The code lines are altered in place rather than through alterparam, which needs a
+    # reset and costs each operating point a new setup of the extracted netlist.
+    body += [f"alterparam code = {CODES[0]}", "reset", *state(CODES[0])]
+    for code in CODES[1:]:
+        bits = [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        body += [*bits, *state(code)]
     # I_D4 removed at the searched code, for the improvement
-    body += ["alterparam enable = 0", "alterparam code = $&found", *state(OFF)]
+    body += ["alterparam enable = 0", "alterparam code = $&found", "reset", *state(OFF)]
     body += [".endc", ".end"]
     return "\n".join(body)
 
@@ -247,12 +251,13 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"model: {error} is not set or not valid", file=sys.stderr)
         return 1
 
     try:
-        points, search_code = read_points(run(points_deck(header, netlist), folder, "points"))
+        points, search_code = read_points(run(points_deck(header, netlist, vdd), folder, "points"))
         with ThreadPoolExecutor(max_workers=2) as pool:
             sweeps = pool.submit(run, sweeps_deck(header, netlist, points, search_code), folder, "sweeps")
             tones = None if args.no_transistors else pool.submit(
