@@ -12,7 +12,7 @@ from posts import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
-CURRENT = 4e-3
+CURRENT = 8e-3
 LN50 = np.log(50)
 
 
@@ -75,9 +75,35 @@ def test_current_settled_before_the_supply_gives_zero():
     assert measure.settle_time(t, ramp(t, 30e-6), exponential(t, 0.0, 1e-6), VDD) == 0.0
 
 
-def test_flat_current_gives_zero():
+def test_flat_leakage_current_fails():
     t = uniform(60e-6)
-    assert measure.settle_time(t, ramp(t, 10e-6), np.full(t.size, -CURRENT), VDD) == 0.0
+    leakage = np.where(t > 10e-6, -1e-9, 0.0)
+    with pytest.raises(ValueError, match="started"):
+        measure.settle_time(t, ramp(t, 10e-6), leakage, VDD)
+
+
+def test_current_at_the_working_level_before_the_ramp_fails():
+    t = uniform(60e-6)
+    with pytest.raises(ValueError, match="before the supply rises"):
+        measure.settle_time(t, ramp(t, 10e-6), np.full(t.size, -CURRENT), VDD)
+
+
+def test_supply_already_up_at_the_start_fails():
+    t = uniform(60e-6)
+    with pytest.raises(ValueError, match="no ramp"):
+        measure.settle_time(t, np.full(t.size, VDD), exponential(t, 0.0, 1e-6), VDD)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.05, True), (0.95, False), (0.5, False)])
+def test_final_current_must_reach_the_started_level(ratio, passes):
+    t = uniform(60e-6)
+    current = exponential(t, 9e-6, 2e-6) * ratio * measure.STARTED_CURRENT / CURRENT
+    if passes:
+        settle = measure.settle_time(t, ramp(t, 10e-6), current, VDD)
+        assert settle == pytest.approx(2e-6 * LN50, rel=1e-3)
+    else:
+        with pytest.raises(ValueError, match="started"):
+            measure.settle_time(t, ramp(t, 10e-6), current, VDD)
 
 
 @pytest.mark.parametrize("height", [0.1, -0.1])
@@ -107,7 +133,7 @@ def test_supply_short_of_90_percent_raises():
 
 def test_zero_final_current_raises():
     t = uniform(60e-6)
-    with pytest.raises(ValueError, match="zero"):
+    with pytest.raises(ValueError, match="started"):
         measure.settle_time(t, ramp(t, 10e-6), np.zeros(t.size), VDD)
 
 
@@ -230,6 +256,17 @@ def test_post_fails_on_a_record_too_short(tmp_path):
     assert run_post(folder=tmp_path, vdd=VDD).returncode != 0
 
 
+@pytest.mark.parametrize("name", ["startup_fast.txt", "startup_slow.txt"])
+def test_post_fails_on_a_bias_that_never_starts(tmp_path, name):
+    write_ramps(tmp_path, 1e-6, 3e-6)
+    t, supply, _ = measure.read_supply(tmp_path / name)
+    write_wrdata(tmp_path / name, t, supply, np.where(supply > 0, -1e-9, 0.0))
+    result = run_post(folder=tmp_path, vdd=VDD)
+    assert result.returncode != 0
+    assert "started" in result.stderr
+    assert "settle_us" not in result.stdout
+
+
 @pytest.mark.parametrize("vdd", [None, "", "abc"])
 def test_post_fails_without_a_supply_voltage(tmp_path, vdd):
     write_ramps(tmp_path, 1e-6, 3e-6)
@@ -244,9 +281,9 @@ def test_post_fails_without_a_run_folder():
 
 RC_DECK = """RC load on a supply ramp
 vdd vdd 0 dc 1.2 pwl(0 0 {rise} 1.2)
-r1 vdd charge 1k
-c1 charge 0 1n
-r2 vdd 0 10k
+r1 vdd charge 10
+c1 charge 0 100n
+r2 vdd 0 100
 .save v(vdd) i(vdd)
 .control
 set wr_singlescale
@@ -275,7 +312,7 @@ def test_ngspice_rc_ramps_through_the_post(tmp_path):
         assert result.returncode == 0, result.stdout + result.stderr
 
     t, supply, current = measure.read_supply(tmp_path / "startup_fast.txt")
-    assert current[-1] == pytest.approx(-VDD / 10e3, rel=1e-3)
+    assert current[-1] == pytest.approx(-VDD / 100, rel=1e-3)
 
     fast, slow = rc_settle(100e-9) * 1e6, rc_settle(10e-6) * 1e6
     result = run_post(folder=tmp_path, vdd=VDD)

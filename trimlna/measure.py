@@ -15,9 +15,17 @@ Z0 = 50.0
 
 IM3_MARGIN_DB = 10.0
 
+# Levels below this fraction of the record's peak are lost in the 12 digits the decks print
+RESOLUTION = 1e-12
+
 SUPPLY_LEVEL = 0.9
+RAMP_START = 0.1
 SETTLE_TOLERANCE = 0.02
 FINAL_SPAN = 0.05
+
+# Half the typical supply current (9.2 mA at tt and 1.2 V). The least corner, ss_cold at
+# 1.08 V, draws about 7.5 mA, and a bias that never started draws leakage only.
+STARTED_CURRENT = 4.6e-3
 
 # Tolerances sized for ngspice text output with 9 to 12 significant digits
 GRID_TOLERANCE = 1e-3
@@ -51,21 +59,24 @@ def source_amplitude(pin_dbm, rs=Z0):
     return float(np.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10)))
 
 
-def tone_amplitudes(t, v, freqs, period=TONE_PERIOD, periods=PERIODS):
+def tone_amplitudes(t, v, freqs, period=TONE_PERIOD, periods=PERIODS, stop=None):
     """Peak amplitude of v at each of freqs, from the last whole periods of the record."""
-    spectrum, window = _window_spectrum(t, v, period, periods)
+    spectrum, window, _ = _window_spectrum(t, v, period, periods, stop)
     bins = [_bin(f, window, spectrum.size) for f in _finite_array("freqs", freqs)]
     return spectrum[bins]
 
 
-def tone_levels_db(t, v, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
-    """Mean fundamental and worse IM3 level in dB (peak volts) of a two-tone record."""
+def tone_levels_db(t, v, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS, stop=None):
+    """Mean fundamental and worse IM3 level in dB (peak volts) of a two-tone record.
+
+    stop, when given, is the deck's stop time, at which the record must end.
+    """
     f1 = _positive("f1", f1)
     f2 = _positive("f2", f2)
     if not f1 < f2 < 2 * f1:
         raise ValueError(f"tones must satisfy f1 < f2 < 2 f1, got {f1:g} and {f2:g} Hz")
 
-    spectrum, window = _window_spectrum(t, v, period, periods)
+    spectrum, window, peak = _window_spectrum(t, v, period, periods, stop)
     freqs = (f1, f2, 2 * f1 - f2, 2 * f2 - f1)
     bins = [_bin(f, window, spectrum.size) for f in freqs]
 
@@ -74,23 +85,35 @@ def tone_levels_db(t, v, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
     others[0] = False
     others[bins] = False
     floor = np.median(spectrum[others])
+    if not floor > 0:
+        raise ValueError(f"spectral floor is {floor:g} V, not above zero, so the record is flat")
     threshold = floor * 10 ** (IM3_MARGIN_DB / 20)
-    for name, f, k in zip(("fundamental", "fundamental", "IM3", "IM3"), freqs, bins):
+    resolution = RESOLUTION * peak
+    names = ("fundamental", "fundamental", "IM3", "IM3")
+    for name, f, k in zip(names, freqs, bins):
         if not spectrum[k] >= threshold:
             raise ValueError(
                 f"{name} at {f / 1e9:g} GHz is {_db(spectrum[k]) - _db(floor):.1f} dB "
                 f"above the spectral floor, less than {IM3_MARGIN_DB:g} dB"
             )
+        if not spectrum[k] > resolution:
+            raise ValueError(
+                f"{name} at {f / 1e9:g} GHz is {spectrum[k]:g} V, within the rounding of a "
+                f"record that peaks at {peak:g} V, so the record is flat"
+            )
 
     levels = _db(spectrum[bins])
+    for name, f, level in zip(names, freqs, levels):
+        if not np.isfinite(level):
+            raise ValueError(f"{name} level at {f / 1e9:g} GHz is {level} dB")
     return float(np.mean(levels[:2])), float(np.max(levels[2:]))
 
 
-def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS):
+def iip3_dbm(t, v, pin_dbm, f1=F1, f2=F2, period=TONE_PERIOD, periods=PERIODS, stop=None):
     """Two-tone IIP3 in dBm, referred to the available power per tone pin_dbm."""
     pin_dbm = _finite("pin_dbm", pin_dbm)
-    fundamental, im3 = tone_levels_db(t, v, f1, f2, period, periods)
-    return float(pin_dbm + (fundamental - im3) / 2)
+    fundamental, im3 = tone_levels_db(t, v, f1, f2, period, periods, stop)
+    return _finite("IIP3", pin_dbm + (fundamental - im3) / 2)
 
 
 def im3_slope(high, low, pin_high_dbm, pin_low_dbm, **tones):
@@ -101,7 +124,7 @@ def im3_slope(high, low, pin_high_dbm, pin_low_dbm, **tones):
         raise ValueError(f"the high level {pin_high_dbm:g} dBm is not above the low level {pin_low_dbm:g} dBm")
     _, im3_high = tone_levels_db(*high, **tones)
     _, im3_low = tone_levels_db(*low, **tones)
-    return float((im3_high - im3_low) / (pin_high_dbm - pin_low_dbm))
+    return _finite("IM3 slope", (im3_high - im3_low) / (pin_high_dbm - pin_low_dbm))
 
 
 def s11_max_db(network, fmin=0.4e9, fmax=3e9):
@@ -203,8 +226,13 @@ def read_touchstone(path):
     return network
 
 
-def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=FINAL_SPAN):
-    """Seconds from the supply first reaching 90 % of vdd until |current| stays settled."""
+def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=FINAL_SPAN,
+                started=STARTED_CURRENT):
+    """Seconds from the supply first reaching 90 % of vdd until |current| stays settled.
+
+    The record must begin below 10 % of vdd with |current| under started, and end
+    with |current| at started or more, so that it holds the bias starting.
+    """
     t = _finite_array("t", t)
     supply = _finite_array("supply", supply)
     current = _finite_array("current", current)
@@ -219,10 +247,23 @@ def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=
     vdd = _positive("vdd", vdd)
     tolerance = _positive("tolerance", tolerance)
     final_span = _positive("final_span", final_span)
+    started = _positive("started", started)
     if not tolerance < 1:
         raise ValueError(f"tolerance must be below 1, got {tolerance}")
     if not final_span < 1:
         raise ValueError(f"final_span must be below 1, got {final_span}")
+
+    # Ramp from a dead supply
+    if not supply[0] < RAMP_START * vdd:
+        raise ValueError(
+            f"supply starts at {supply[0]:g} V, not below {RAMP_START:.0%} of {vdd:g} V, "
+            "so the record holds no ramp"
+        )
+    if not abs(current[0]) < started:
+        raise ValueError(
+            f"current is {abs(current[0]) * 1e3:g} mA before the supply rises, not below "
+            f"{started * 1e3:g} mA, so the record is not a start-up"
+        )
 
     # Supply crossing
     level = SUPPLY_LEVEL * vdd
@@ -242,8 +283,11 @@ def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=
         raise ValueError(f"fewer than two samples in the last {final_span:.0%} of the record")
     tail_t, tail_i = t[tail], magnitude[tail]
     final = np.sum((tail_i[1:] + tail_i[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])
-    if final == 0:
-        raise ValueError("final current is zero, so settling is undefined")
+    if not final >= started:
+        raise ValueError(
+            f"final current is {final * 1e3:g} mA, below the {started * 1e3:g} mA "
+            "of a started bias"
+        )
     drift = np.ptp(tail_i) / final
     if drift > tolerance / 4:
         raise ValueError(
@@ -281,7 +325,7 @@ def read_supply(path, source="vdd"):
     return t, voltage, current
 
 
-def _window_spectrum(t, v, period, periods):
+def _window_spectrum(t, v, period, periods, stop):
     t = _finite_array("t", t)
     v = _finite_array("v", v)
     if t.size != v.size:
@@ -301,6 +345,14 @@ def _window_spectrum(t, v, period, periods):
     if not step > 0 or np.max(np.abs(np.diff(t) - step)) > GRID_TOLERANCE * step:
         raise ValueError("time grid is not uniform; linearize the vector before wrdata")
 
+    # linearize ends the grid on the step nearest the stop time
+    if stop is not None:
+        stop = _positive("stop", stop)
+        if abs(t[-1] - stop) > (0.5 + GRID_TOLERANCE) * step:
+            raise ValueError(
+                f"record ends at {t[-1]:g} s, not at the deck's stop time {stop:g} s"
+            )
+
     window = periods * period
     exact = window / step
     samples = int(round(exact))
@@ -315,7 +367,7 @@ def _window_spectrum(t, v, period, periods):
         )
 
     spectrum = 2 * np.abs(np.fft.rfft(v[-samples:])) / samples
-    return spectrum, window
+    return spectrum, window, np.max(np.abs(v[-samples:]))
 
 
 def _bin(f, window, nbins):
