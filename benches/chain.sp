@@ -23,7 +23,9 @@ rstep step_pace 0 1meg
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 5p 7.56667u 7.52667u 2n
+let tone_stop = 7.56667u
+print tone_stop
+tran 5p $&tone_stop 7.52667u 2n
 linearize v(rf_out)
 wrdata chain.txt v(rf_out)
 .endc

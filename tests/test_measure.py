@@ -34,6 +34,14 @@ def write_wrdata(path, t, columns):
     return path
 
 
+def write_run(folder, t, records, log=None, stop=None):
+    """Records of v(rf_out) and the deck's log, which prints the stop time first."""
+    for name, v in records.items():
+        write_wrdata(folder / name, t, {"v(rf_out)": v})
+    stop = t[-1] if stop is None else stop
+    (folder / "run.log").write_text(f"tone_stop = {stop:.12e}\n" + (log or ""))
+
+
 def network(f, s11=0.0, s12=0.0, s21=0.0, s22=0.0):
     s = np.zeros((len(f), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = s11, s12, s21, s22
@@ -45,6 +53,7 @@ def run_deck(deck, folder):
     result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+    (folder / "run.log").write_text(result.stdout)
     return folder
 
 
@@ -147,6 +156,46 @@ def test_iip3_rejects_missing_fundamental():
         measure.iip3_dbm(t, v, -30.0)
 
 
+@pytest.mark.parametrize("level", [0.0, 0.6, 1.2345678])
+def test_flat_record_raises(level):
+    t = grid()
+    with pytest.raises(ValueError, match="flat"):
+        measure.iip3_dbm(t, np.full(t.size, level), -30.0)
+
+
+def test_tones_within_rounding_of_the_record_raise():
+    t = grid()
+    v = 1.0 + tones(t, {F1: 1e-13, F2: 1e-13, IM3_LOW: 1e-14, IM3_HIGH: 1e-14})
+    with pytest.raises(ValueError, match="flat"):
+        measure.iip3_dbm(t, v, -30.0)
+
+
+@pytest.mark.parametrize("fraction", [0.4, -0.4])
+def test_record_may_end_half_a_step_from_the_stop_time(fraction):
+    t = grid()
+    v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})
+    iip3 = measure.iip3_dbm(t, v, -30.0, stop=t[-1] + fraction * STEP)
+    assert iip3 == pytest.approx(-30 + 60 / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("stop_periods", [6.05, 5.95, 12.0])
+def test_record_that_does_not_end_at_the_stop_time_raises(stop_periods):
+    t = grid()
+    v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})
+    with pytest.raises(ValueError, match="stop time"):
+        measure.iip3_dbm(t, v, -30.0, stop=stop_periods * measure.TONE_PERIOD)
+
+
+def test_record_cut_at_3_2_periods_raises():
+    t = grid()
+    v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})
+    cut = t <= 3.2 * measure.TONE_PERIOD
+    with pytest.raises(ValueError, match="stop time"):
+        measure.iip3_dbm(t[cut], v[cut], -30.0, stop=t[-1])
+    with pytest.raises(ValueError, match="stop time"):
+        measure.im3_slope((t, v), (t[cut], v[cut] / 2), -30.0, -36.0, stop=t[-1])
+
+
 def test_window_shorter_than_asked_raises():
     t = grid(2)
     v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})
@@ -231,8 +280,7 @@ def test_iip3_post_prints_on_off_and_improvement(tmp_path):
     t = grid()
     on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
     off = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-4, IM3_HIGH: 1e-2})
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": on})
-    write_wrdata(tmp_path / "off.txt", t, {"v(out)": off})
+    write_run(tmp_path, t, {"on.txt": on, "off.txt": off})
 
     result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt",
                       "--pin-dbm", "-30", folder=tmp_path)
@@ -247,43 +295,126 @@ def test_iip3_post_reads_the_levels_from_the_deck_log(tmp_path):
     t = grid()
     on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
     low = tones(t, {F1: 0.5, F2: 0.5, IM3_LOW: 1.25e-4, IM3_HIGH: 1e-5})
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": on})
-    write_wrdata(tmp_path / "low.txt", t, {"v(out)": low})
-    (tmp_path / "run.log").write_text("pin_dbm = -2.000000e+01\npin_low_dbm = -2.602060e+01\n")
+    write_run(tmp_path, t, {"on.txt": on, "low.txt": low},
+              "pin_dbm = -2.000000e+01\npin_low_dbm = -2.602060e+01\n")
     result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
     assert figures(result) == pytest.approx({"iip3_dbm": 10.0, "im3_slope": 3.0}, abs=1e-3)
 
     # without pin_low_dbm the deck made no low record, so no slope is printed
-    (tmp_path / "run.log").write_text("pin_dbm = -2.000000e+01\n")
+    write_run(tmp_path, t, {}, "pin_dbm = -2.000000e+01\n")
     result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
     assert figures(result) == pytest.approx({"iip3_dbm": 10.0}, abs=1e-3)
 
 
-@pytest.mark.parametrize("log", [None, "", "pin_dbm = -20\npin_dbm = -20\n", "pin_dbm = abc\n"])
+@pytest.mark.parametrize("log", [
+    None,
+    "",
+    "tone_stop = 8e-08\n",
+    "pin_dbm = -20\n",
+    "tone_stop = 8e-08\npin_dbm = -20\npin_dbm = -20\n",
+    "tone_stop = 8e-08\ntone_stop = 8e-08\npin_dbm = -20\n",
+    "tone_stop = 8e-08\npin_dbm = abc\n",
+    "tone_stop = 8e-08\npin_dbm = nan\n",
+    "tone_stop = nan\npin_dbm = -20\n",
+    "tone_stop = inf\npin_dbm = -20\n",
+    "tone_stop = -8e-08\npin_dbm = -20\n",
+])
 def test_iip3_post_fails_on_a_missing_or_garbled_level(tmp_path, log):
     t = grid()
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})
+    write_wrdata(tmp_path / "on.txt", t, {"v(rf_out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     result = run_post("iip3_post.py", "--on", "on.txt", folder=tmp_path)
     assert result.returncode != 0
     assert "iip3_post" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_iip3_post_needs_the_stop_time_with_the_level_given(tmp_path):
+    t = grid()
+    on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
+    write_run(tmp_path, t, {"on.txt": on})
+    assert figures(run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30",
+                            folder=tmp_path)) == pytest.approx({"iip3_dbm": 0.0}, abs=1e-3)
+    (tmp_path / "run.log").write_text("")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
+    assert result.returncode != 0 and "tone_stop" in result.stderr
+
+
+# Records of a dead circuit through the post
+
+@pytest.mark.parametrize("level", [0.0, 0.6])
+def test_iip3_post_fails_on_a_flat_record(tmp_path, level):
+    t = grid()
+    write_run(tmp_path, t, {"on.txt": np.full(t.size, level)})
+    result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
+    assert result.returncode != 0
+    assert "flat" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_iip3_post_fails_on_a_record_of_rf_in(tmp_path):
+    t = grid()
+    v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
+    write_wrdata(tmp_path / "on.txt", t, {"v(rf_in)": v})
+    (tmp_path / "run.log").write_text(f"tone_stop = {t[-1]:.12e}\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
+    assert result.returncode != 0
+    assert "v(rf_out)" in result.stderr
+
+    # another vector only when named
+    result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30",
+                      "--vector", "v(rf_in)", folder=tmp_path)
+    assert figures(result) == pytest.approx({"iip3_dbm": 0.0}, abs=1e-3)
+
+
+@pytest.mark.parametrize("record", ["on", "off", "low"])
+def test_iip3_post_fails_on_a_record_cut_at_3_2_periods(tmp_path, record):
+    t = grid()
+    records = {
+        "on": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4}),
+        "off": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-4, IM3_HIGH: 1e-2}),
+        "low": tones(t, {F1: 0.5, F2: 0.5, IM3_LOW: 1.25e-4, IM3_HIGH: 1e-5}),
+    }
+    write_run(tmp_path, t, {f"{name}.txt": v for name, v in records.items()},
+              "pin_dbm = -20\npin_low_dbm = -2.602060e+01\noff_record = 1\n")
+    arguments = ["--on", "on.txt", "--off", "off.txt", "--low", "low.txt"]
+    assert figures(run_post("iip3_post.py", *arguments, folder=tmp_path)) == pytest.approx(
+        {"iip3_dbm": 10.0, "iip3_off_dbm": 0.0, "improvement_db": 10.0, "im3_slope": 3.0}, abs=1e-3)
+
+    cut = t <= 3.2 * measure.TONE_PERIOD
+    write_wrdata(tmp_path / f"{record}.txt", t[cut], {"v(rf_out)": records[record][cut]})
+    result = run_post("iip3_post.py", *arguments, folder=tmp_path)
+    assert result.returncode != 0
+    assert "stop time" in result.stderr
+
+
+def test_iip3_post_fails_on_a_nan_level(tmp_path):
+    t = grid()
+    v = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
+    write_run(tmp_path, t, {"on.txt": v})
+    lines = (tmp_path / "on.txt").read_text().splitlines()
+    lines[-100] = f" {t[-99]:.12e}  nan"
+    (tmp_path / "on.txt").write_text("\n".join(lines) + "\n")
+    result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
+    assert result.returncode != 0
+    assert "NaN" in result.stderr
+    assert "iip3_dbm" not in result.stdout
 
 
 def test_iip3_post_reads_the_off_record_only_when_the_deck_made_it(tmp_path):
     t = grid()
     on = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-4})
     off = tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-4, IM3_HIGH: 1e-2})
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": on})
-    (tmp_path / "run.log").write_text("pin_dbm = -30\n")
+    write_run(tmp_path, t, {"on.txt": on}, "pin_dbm = -30\n")
     result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
     assert figures(result) == pytest.approx({"iip3_dbm": 0.0}, abs=1e-3)
 
     # a deck that printed off_record must have made the file
-    (tmp_path / "run.log").write_text("pin_dbm = -30\noff_record = 1\n")
+    write_run(tmp_path, t, {}, "pin_dbm = -30\noff_record = 1\n")
     result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
     assert result.returncode != 0 and "off.txt" in result.stderr
-    write_wrdata(tmp_path / "off.txt", t, {"v(out)": off})
+    write_wrdata(tmp_path / "off.txt", t, {"v(rf_out)": off})
     result = run_post("iip3_post.py", "--on", "on.txt", "--off", "off.txt", folder=tmp_path)
     assert figures(result) == pytest.approx(
         {"iip3_dbm": 0.0, "iip3_off_dbm": -10.0, "improvement_db": 10.0}, abs=1e-3)
@@ -291,8 +422,8 @@ def test_iip3_post_reads_the_off_record_only_when_the_deck_made_it(tmp_path):
 
 def test_iip3_post_fails_when_the_low_record_is_missing(tmp_path):
     t = grid()
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})})
-    (tmp_path / "run.log").write_text("pin_dbm = -20\npin_low_dbm = -25\n")
+    write_run(tmp_path, t, {"on.txt": tones(t, {F1: 1.0, F2: 1.0, IM3_LOW: 1e-3, IM3_HIGH: 1e-3})},
+              "pin_dbm = -20\npin_low_dbm = -25\n")
     result = run_post("iip3_post.py", "--on", "on.txt", "--low", "low.txt", folder=tmp_path)
     assert result.returncode != 0
     assert "low.txt" in result.stderr
@@ -304,6 +435,7 @@ def test_iip3_post_fails_when_the_low_record_is_missing(tmp_path):
     "",
 ])
 def test_iip3_post_fails_on_missing_or_garbled_file(tmp_path, content):
+    (tmp_path / "run.log").write_text("tone_stop = 8e-08\n")
     if content is not None:
         (tmp_path / "on.txt").write_text(content)
     result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
@@ -313,7 +445,7 @@ def test_iip3_post_fails_on_missing_or_garbled_file(tmp_path, content):
 
 def test_iip3_post_fails_on_a_raw_time_grid(tmp_path):
     t = np.sort(np.concatenate([grid(), grid()[1:-1] + 0.3 * STEP]))
-    write_wrdata(tmp_path / "on.txt", t, {"v(out)": tones(t, {F1: 1.0, F2: 1.0})})
+    write_run(tmp_path, t, {"on.txt": tones(t, {F1: 1.0, F2: 1.0})})
     result = run_post("iip3_post.py", "--on", "on.txt", "--pin-dbm", "-30", folder=tmp_path)
     assert result.returncode != 0
     assert "uniform" in result.stderr
@@ -474,10 +606,21 @@ def test_ngspice_touchstone_keeps_s21_and_s12_apart(tmp_path):
 
 # ngspice two-tone transient
 
-def test_ngspice_cubic_through_the_iip3_post(tmp_path):
+def test_ngspice_cubic_iip3(tmp_path):
     run_deck("cubic_two_tone.cir", tmp_path)
+    on = measure.read_wrdata(tmp_path / "cubic_on.txt", "v(on)")
+    off = measure.read_wrdata(tmp_path / "cubic_off.txt", "v(off)")
+    assert measure.iip3_dbm(*on, -35.0, stop=80e-9) == pytest.approx(
+        measure.available_power_dbm(0.4), abs=0.2)
+    assert measure.iip3_dbm(*off, -35.0, stop=80e-9) == pytest.approx(
+        measure.available_power_dbm(0.2), abs=0.2)
+
+
+@pytest.mark.parametrize("level", [[], ["--pin-dbm", "-35"]])
+def test_ngspice_cubic_through_the_iip3_post(tmp_path, level):
+    run_deck("two_tone_cubic.cir", tmp_path)
     result = run_post("iip3_post.py", "--on", "cubic_on.txt", "--off", "cubic_off.txt",
-                      "--pin-dbm", "-35", folder=tmp_path)
+                      *level, folder=tmp_path)
     values = figures(result)
     assert values["iip3_dbm"] == pytest.approx(measure.available_power_dbm(0.4), abs=0.2)
     assert values["iip3_off_dbm"] == pytest.approx(measure.available_power_dbm(0.2), abs=0.2)
