@@ -51,7 +51,7 @@ def main():
     parser.add_argument("--log", default="run.log", help="the deck's log, for its printed tone levels")
     parser.add_argument("--periods", type=int, default=measure.PERIODS,
                         help="whole 75 MHz periods at the end of the record to analyse")
-    parser.add_argument("--vector", default="v(rf_out)", help="vector to read from every record")
+    parser.add_argument("--vector", default=measure.OUTPUT, help="vector to read from every record")
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     args = parser.parse_args()
 

@@ -262,6 +262,13 @@ def test_read_wrdata_picks_the_named_vector(tmp_path):
     np.testing.assert_allclose(off, -t)
 
 
+def test_read_wrdata_fails_on_a_record_of_another_vector(tmp_path):
+    t = grid(1)
+    path = write_wrdata(tmp_path / "in.txt", t, {"v(rf_in)": np.cos(2 * np.pi * F1 * t)})
+    with pytest.raises(ValueError, match="v\\(rf_out\\)"):
+        measure.read_wrdata(path, measure.OUTPUT)
+
+
 @pytest.mark.parametrize("text", [
     "",
     " 0.0 1.0\n 1e-11 2.0\n",

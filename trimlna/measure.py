@@ -9,6 +9,7 @@ import skrf
 
 F1 = 1.425e9
 F2 = 1.575e9
+OUTPUT = "v(rf_out)"
 TONE_PERIOD = 1 / 75e6
 PERIODS = 3
 Z0 = 50.0
