@@ -11,6 +11,13 @@ vtone2 tone2 tone1 dc 0 sin(0 {tone_amplitude} 1.575g)
 rrf tone2 rf_block 50
 cblock rf_block rf_in 1n
 
+* Every transient runs to tone_stop in steps of tone_step, and the last three 75 MHz periods
+* are analysed. 20 ps steps give IIP3 within 0.05 dB of 5 ps steps, and 40 ps steps do not.
+* The 13.3 ns before the window let the coupling networks settle; half of it moves the
+* improvement by up to 0.2 dB. The stop is a whole number of steps, so the linearized record
+* ends on it.
+.param tone_step=20p tone_stop=53.34n
+
 * settings read back in the control block
 vpin pin_level 0 {pin}
 rpin pin_level 0 1meg
@@ -18,8 +25,13 @@ vheld held_level 0 {held}
 rheld held_level 0 1meg
 vslope slope_level 0 {slope}
 rslope slope_level 0 1meg
+vstep step_level 0 {tone_step}
+rstep step_level 0 1meg
+vstop stop_level 0 {tone_stop}
+rstop stop_level 0 1meg
 
 .save v(vdd) v(rf_out) v(xdut.decision) v(pin_level) v(held_level) v(slope_level)
+.save v(step_level) v(stop_level)
 
 .control
 set wr_singlescale
@@ -29,13 +41,18 @@ op
 let pin_dbm = v(pin_level)
 let held = v(held_level)
 let slope = v(slope_level)
+let tone_step = v(step_level)
+let tone_stop = v(stop_level)
 
 * the search keeps its vectors in the constant plot, so these move there too
 setplot const
 let pin_dbm = op1.pin_dbm
 let held = op1.held
 let slope = op1.slope
+let tone_step = op1.tone_step
+let tone_stop = op1.tone_stop
 print pin_dbm
+print tone_stop
 if held > 0.5
   set search_vdd = 1.2
   set search_temp = 27
@@ -43,7 +60,7 @@ end
 .include $ROOT/benches/include/search.inc
 
 * two tones with test low, I_D4 on
-tran 5p 53.333n 0 5p
+tran $&tone_step $&tone_stop 0 $&tone_step
 linearize v(rf_out)
 wrdata iip3_on.txt v(rf_out)
 
@@ -52,7 +69,7 @@ if slope > 0.5
   print pin_low_dbm
   alterparam pin = $&pin_low_dbm
   reset
-  tran 5p 53.333n 0 5p
+  tran $&tone_step $&tone_stop 0 $&tone_step
   linearize v(rf_out)
   wrdata iip3_low.txt v(rf_out)
   alterparam pin = $&pin_dbm
@@ -64,7 +81,7 @@ if held < 0.5
   print off_record
   alterparam enable=0
   reset
-  tran 5p 53.333n 0 5p
+  tran $&tone_step $&tone_stop 0 $&tone_step
   linearize v(rf_out)
   wrdata iip3_off.txt v(rf_out)
 end
