@@ -12,10 +12,10 @@ rrf tone2 rf_block 50
 cblock rf_block rf_in 1n
 
 * Every transient runs to tone_stop in steps of tone_step, and the last three 75 MHz periods
-* are analysed. 20 ps steps give IIP3 within 0.05 dB of 5 ps steps, and 40 ps steps do not.
-* The 13.3 ns before the window let the coupling networks settle; half of it moves the
-* improvement by up to 0.2 dB. The stop is a whole number of steps, so the linearized record
-* ends on it.
+* are analysed. 20 ps steps give IIP3 within 0.08 dB of 5 ps steps at tt, ss_hot and ff_cold,
+* while 40 ps steps miss by up to 0.7 dB. The 13.3 ns before the window are for settling, and
+* half of that moves the improvement by up to 0.2 dB. The stop is a whole number of steps, so
+* the linearized record ends on it.
 .param tone_step=20p tone_stop=53.34n
 
 * settings read back in the control block
