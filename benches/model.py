@@ -23,6 +23,9 @@ OFF = 99
 STEP = 0.01
 SPAN = 4
 PIN_DBM = -30.0
+# two-tone step and stop of the iip3 bench, from its convergence runs
+TONE_STEP = 20e-12
+TONE_STOP = 53.34e-9
 TONE = 1.5e9
 SOURCE = 50.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -167,7 +170,8 @@ def two_tone_deck(header, netlist, code):
         ".save v(rf_out)",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"alterparam code = {code}", "reset",
-        "tran 5p 53.333n 0 5p", "linearize v(rf_out)", "wrdata two_tone.txt v(rf_out)",
+        f"tran {TONE_STEP:.6g} {TONE_STOP:.6g} 0 {TONE_STEP:.6g}", "linearize v(rf_out)",
+        "wrdata two_tone.txt v(rf_out)",
         ".endc", ".end",
     ]
     return "\n".join(body)
@@ -268,7 +272,8 @@ def main():
         cores, disabled, sink = build_cores(folder, points, search_code)
         transistor = None
         if not args.no_transistors:
-            transistor = measure.iip3_dbm(*measure.read_wrdata(folder / "two_tone.txt"), PIN_DBM)
+            record = measure.read_wrdata(folder / "two_tone.txt", measure.OUTPUT)
+            transistor = measure.iip3_dbm(*record, PIN_DBM, stop=TONE_STOP)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
