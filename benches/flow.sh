@@ -19,9 +19,9 @@ if ! bash flow/run.sh "$work"; then
     exit 1
 fi
 
-# Routed timing, one Liberty corner a session
+# Routed timing, one check at one Liberty corner a session
 worst_slack() {
-    local check=$1 liberty=$2 log="$work/timing_$1.log"
+    local check=$1 liberty=$2 log="$work/timing_$1_$3.log"
     if ! TIMING_LIBERTY="$libraries/$liberty" TIMING_ODB="$results/6_final.odb" \
             TIMING_SPEF="$results/6_final.spef" TIMING_SDC="$root/flow/trim_sar.sdc" \
             TIMING_CHECK="$check" \
@@ -56,17 +56,30 @@ route_violations() {
     echo "$counted"
 }
 
+# Both checks at both Liberty corners; each row takes the worse corner
+lesser() {
+    awk -v a="$1" -v b="$2" 'BEGIN { if (a + 0 <= b + 0) print a; else print b }'
+}
+
 status=0
-if setup=$(worst_slack setup sg13g2_stdcell_slow_1p08V_125C.lib); then
-    echo "setup_slack_ns = $setup"
-else
-    status=1
-fi
-if hold=$(worst_slack hold sg13g2_stdcell_fast_1p32V_m40C.lib); then
-    echo "hold_slack_ns = $hold"
-else
-    status=1
-fi
+declare -A slack
+for check in setup hold; do
+    for corner in slow fast; do
+        case $corner in
+            slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib ;;
+            fast) liberty=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        esac
+        if value=$(worst_slack "$check" "$liberty" "$corner"); then
+            slack[${check}_$corner]=$value
+            echo "${check}_${corner}_ns = $value"
+        else
+            status=1
+        fi
+    done
+    if [[ -n ${slack[${check}_slow]:-} && -n ${slack[${check}_fast]:-} ]]; then
+        echo "${check}_slack_ns = $(lesser "${slack[${check}_slow]}" "${slack[${check}_fast]}")"
+    fi
+done
 if violations=$(route_violations); then
     echo "violations = $violations"
 else
