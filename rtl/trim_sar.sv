@@ -1,8 +1,9 @@
 // Successive-approximation search for the 5-bit feedback current trim code.
-// A rising edge of test starts the sequence: 8 idle cycles, then 8 cycles per
-// bit from the MSB down, where the trial bit is cleared when cmp reports the
-// replica ratio too high, and the result goes out MSB first on scan_out with
-// an end-of-range flag while done stays asserted until test falls.
+// A rising edge of test starts the sequence: WAIT_CYCLES idle cycles while the
+// replicas and the comparator start, then BIT_CYCLES cycles per bit from the MSB
+// down, where the trial bit is cleared when cmp reports the replica ratio too high.
+// The result goes out MSB first on scan_out with an end-of-range flag, and done
+// stays asserted until test falls.
 // With test low, scan_in is shifted in MSB first on every clock edge, and a
 // load strobe applies that stored code and sends the same frame out on scan_out.
 
@@ -26,10 +27,22 @@ module trim_sar (
 
     localparam logic [4:0] MIDSCALE = 5'b10000;
 
+    // cmp is sampled by the flip-flop one edge before the logic reads it, so the
+    // analog path has BIT_CYCLES - 1 cycles from a code edge to its decision. The
+    // slowest start (en_pf low, ss_cold) settles in 1.02 us, within the wait, and the
+    // slowest code step within half an LSB takes 0.12 us, within a quarter LSB 0.24 us,
+    // against 0.3 us for a bit.
+    localparam int WAIT_CYCLES = 10;
+    localparam int BIT_CYCLES  = 4;
+    localparam int FRAME_BITS  = 6;
+    localparam logic [3:0] WAIT_LAST  = 4'(WAIT_CYCLES - 1);
+    localparam logic [3:0] BIT_LAST   = 4'(BIT_CYCLES - 1);
+    localparam logic [3:0] SHIFT_LAST = 4'(FRAME_BITS - 1);
+
     logic       test_q;
     logic       start;
     logic [2:0] state;
-    logic [2:0] count;
+    logic [3:0] count;
     logic [4:0] trial;
     logic [5:0] frame;
     logic [4:0] kept;
@@ -51,18 +64,19 @@ module trim_sar (
 
     assign scan_out = frame[5];
 
-    // Sequence, counted in clk edges from the first edge that sees test high (E0):
-    //   E0       start detected, settle wait begins
-    //   E8       bit 4 trial set
-    //   E16..E48 bits 4..0 decided, next trial set; E48 loads the frame
-    //   E49..E53 frame shifted, flag on scan_out after E53
-    //   E54      done asserted
-    // That is 55 edges from the rise of test to done, within the 64-cycle budget.
+    // Sequence, counted in clk edges from the first edge that sees test high (E0),
+    // with W = WAIT_CYCLES and B = BIT_CYCLES:
+    //   E0                 start detected, wait begins
+    //   EW                 bit 4 trial set
+    //   EW+B .. EW+5B      bits 4..0 decided, next trial set; EW+5B loads the frame
+    //   EW+5B+1 .. EW+5B+5 frame shifted, flag on scan_out after EW+5B+5
+    //   EW+5B+6            done asserted
+    // That is W + 5B + 7 edges from the rise of test to done.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             test_q  <= 1'b0;
             state   <= IDLE;
-            count   <= 3'd0;
+            count   <= 4'd0;
             trial   <= 5'd0;
             code    <= MIDSCALE;
             frame   <= 6'd0;
@@ -74,7 +88,7 @@ module trim_sar (
             // Idle, scan-in shift and load with test low
             if (!test) begin
                 state   <= IDLE;
-                count   <= 3'd0;
+                count   <= 4'd0;
                 trial   <= 5'd0;
                 done    <= 1'b0;
                 shifted <= {shifted[3:0], scan_in};
@@ -88,15 +102,16 @@ module trim_sar (
                 end
             end else if (start) begin
                 state <= SETTLE;
-                count <= 3'd0;
+                count <= 4'd0;
                 trial <= 5'd0;
                 frame <= 6'd0;
                 done  <= 1'b0;
             end else begin
                 case (state)
                     SETTLE: begin
-                        count <= count + 3'd1;
-                        if (count == 3'd7) begin
+                        count <= count + 4'd1;
+                        if (count == WAIT_LAST) begin
+                            count <= 4'd0;
                             state <= SEARCH;
                             trial <= MIDSCALE;
                             code  <= MIDSCALE;
@@ -104,8 +119,9 @@ module trim_sar (
                     end
 
                     SEARCH: begin
-                        count <= count + 3'd1;
-                        if (count == 3'd7) begin
+                        count <= count + 4'd1;
+                        if (count == BIT_LAST) begin
+                            count <= 4'd0;
                             code  <= kept | (trial >> 1);
                             trial <= trial >> 1;
                             if (trial[0]) begin
@@ -115,11 +131,10 @@ module trim_sar (
                         end
                     end
 
-                    // count wraps to 0 on entry from SEARCH
                     SHIFT: begin
-                        count <= count + 3'd1;
+                        count <= count + 4'd1;
                         frame <= frame << 1;
-                        if (count == 3'd5) begin
+                        if (count == SHIFT_LAST) begin
                             state <= FINISH;
                             done  <= 1'b1;
                         end

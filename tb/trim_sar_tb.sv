@@ -4,6 +4,9 @@
 module trim_sar_tb;
 
     localparam realtime CLOCK_PERIOD = 100ns;
+    localparam int      WAIT_CYCLES = 10;
+    localparam int      BIT_CYCLES = 4;
+    localparam int      SEARCH_CYCLES = WAIT_CYCLES + 5 * BIT_CYCLES + 7;
     localparam int      CYCLE_BUDGET = 64;
     localparam int      CYCLE_TIMEOUT = 200;
     localparam int      HOLD_CYCLES = 16;
@@ -16,6 +19,10 @@ module trim_sar_tb;
     logic       cmp_forced = 1'b0;
     logic       cmp_override = 1'b0;
     logic       cmp;
+    logic       cmp_sampled = 1'b0;
+    logic [4:0] code_seen = 5'd0;
+    int         edges_since_code = 0;
+    int         edges_since_test = 0;
     logic       scan_in = 1'b0;
     logic       load = 1'b0;
     logic [4:0] code;
@@ -26,8 +33,33 @@ module trim_sar_tb;
     int  unknown_outputs = 0;
     bit  watch_outputs = 1'b0;
 
-    // Ratio too high whenever the code is above the target
-    assign cmp = cmp_override ? cmp_forced : (code > target);
+    // Comparator and its sampling flip-flop. The decision is the wrong one until the
+    // code has stood for BIT_CYCLES - 1 edges and test for WAIT_CYCLES + BIT_CYCLES,
+    // so a logic that reads cmp before the analog path has settled misses its target.
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmp_sampled <= 1'b0;
+        end else begin
+            if (code !== code_seen)
+                edges_since_code = 1;
+            else
+                edges_since_code++;
+            if (test)
+                edges_since_test++;
+            else
+                edges_since_test = 0;
+            code_seen = code;
+            if (!test)
+                cmp_sampled <= 1'b0;
+            else if (edges_since_code >= BIT_CYCLES - 1
+                     && edges_since_test >= WAIT_CYCLES + BIT_CYCLES)
+                cmp_sampled <= (code > target);
+            else
+                cmp_sampled <= !(code > target);
+        end
+    end
+
+    assign cmp = cmp_override ? cmp_forced : cmp_sampled;
 
     trim_sar dut (
         .clk      (clk),
@@ -197,6 +229,8 @@ module trim_sar_tb;
             fail($sformatf("%s: final code %0d, expected %0d", where, code, goal));
         if (frame !== expected_frame)
             fail($sformatf("%s: scan frame %b, expected %b", where, frame, expected_frame));
+        if (cycles != SEARCH_CYCLES)
+            fail($sformatf("%s: done after %0d cycles, expected %0d", where, cycles, SEARCH_CYCLES));
         if (cycles > CYCLE_BUDGET)
             fail($sformatf("%s: done after %0d cycles, budget %0d", where, cycles, CYCLE_BUDGET));
 
@@ -259,7 +293,7 @@ module trim_sar_tb;
         end
 
         // Abort in the middle of bit 3, hold, then a fresh search
-        abort_search(5'd21, 20);
+        abort_search(5'd21, WAIT_CYCLES + BIT_CYCLES + BIT_CYCLES / 2);
         held_code = code;
         if (held_code !== 5'b11000)
             fail($sformatf("abort: code %b one cycle after test fell, expected 11000", held_code));
@@ -267,7 +301,7 @@ module trim_sar_tb;
         check_search(5'd9);
 
         // Abort while the frame shifts out, which drops the rest of the frame
-        abort_search(5'd21, 51);
+        abort_search(5'd21, WAIT_CYCLES + 5 * BIT_CYCLES + 3);
         expect_hold(5'd21, HOLD_CYCLES, "abort during the frame");
 
         // A search overrides a loaded code
@@ -296,7 +330,7 @@ module trim_sar_tb;
         target = 5'd6;
         @(negedge clk);
         test = 1'b1;
-        repeat (30) @(negedge clk);
+        repeat (WAIT_CYCLES + 2 * BIT_CYCLES + BIT_CYCLES / 2) @(negedge clk);
         #(CLOCK_PERIOD / 5);
         rst_n = 1'b0;
         #1;

@@ -12,9 +12,7 @@ IMAGE = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
 SOURCES = ["rtl/trim_sar_cosim.sv", "rtl/trim_sar.sv"]
 
 CLOCK_PERIOD = 100e-9
-CYCLE_BUDGET = 64
-BITS = 5
-CYCLES_PER_BIT = 8
+RTL = ROOT / "rtl" / "trim_sar.sv"
 
 CMP_LINE = "vcmp cmp 0 {cmp_level*vdd}"
 LOAD_LINE = ".param load_code=21"
@@ -28,6 +26,17 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 REQUIRED = ("t_clock_rise2", "t_clock_rise3", "t_test_rise", "t_done_rise",
             "clock_period", "final_code", "scan_flag", "loaded_code", "loaded_frame",
             "frame_end")
+
+
+def designed_cycles(text):
+    """Return W + 5 B + 7, the edges from test rising to done, from the RTL's localparams."""
+    counts = {}
+    for name in ("WAIT_CYCLES", "BIT_CYCLES"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"no single {name} in the RTL")
+        counts[name] = int(found[0])
+    return counts["WAIT_CYCLES"] + 5 * counts["BIT_CYCLES"] + 7
 
 
 def parse_figures(text):
@@ -97,9 +106,24 @@ def test_load_then_search(image, tmp_path, cmp_line, load_code, expected_code, e
     assert figures["final_code"] == expected_code
     assert figures["scan_flag"] == expected_flag
 
-    # Done cannot come before the bit cycles and must come within the budget
+    # test rises 50 ns before the first clock edge that sees it
     cycles = (figures["t_done_rise"] - figures["t_test_rise"]) / CLOCK_PERIOD
-    assert BITS * CYCLES_PER_BIT < cycles <= CYCLE_BUDGET
+    assert cycles == pytest.approx(designed_cycles(RTL.read_text()) - 0.5, abs=0.05)
+
+
+def test_designed_cycles_known_text():
+    text = ("    localparam int WAIT_CYCLES = 3;\n"
+            "    localparam int BIT_CYCLES  = 4;\n")
+    assert designed_cycles(text) == 30
+
+
+@pytest.mark.parametrize("text", ["", "    localparam int WAIT_CYCLES = 3;\n",
+                                  "    localparam int WAIT_CYCLES = 3;\n"
+                                  "    localparam int BIT_CYCLES = 4;\n"
+                                  "    localparam int BIT_CYCLES = 5;\n"])
+def test_designed_cycles_rejects_missing_count(text):
+    with pytest.raises(ValueError):
+        designed_cycles(text)
 
 
 def test_missing_image_fails(tmp_path):

@@ -46,17 +46,17 @@ asar_out [done_d scan_out_d code4_d code3_d code2_d code1_d code0_d]
 
 .control
 set num_threads=1
-tran 1n 9u
+tran 1n 7u
 
 meas tran t_clock_rise2 when v(clk)=0.6 rise=2
 meas tran t_clock_rise3 when v(clk)=0.6 rise=3
 meas tran t_test_rise when v(test)=0.6 rise=1
 meas tran t_done_rise when v(done)=0.6 rise=1
-meas tran v_code4 find v(code4) at=8.5u
-meas tran v_code3 find v(code3) at=8.5u
-meas tran v_code2 find v(code2) at=8.5u
-meas tran v_code1 find v(code1) at=8.5u
-meas tran v_code0 find v(code0) at=8.5u
+meas tran v_code4 find v(code4) at=6.5u
+meas tran v_code3 find v(code3) at=6.5u
+meas tran v_code2 find v(code2) at=6.5u
+meas tran v_code1 find v(code1) at=6.5u
+meas tran v_code0 find v(code0) at=6.5u
 
 * Loaded code, and its frame on scan_out one bit a cycle after the load edge
 meas tran v_load4 find v(code4) at=1.0u
