@@ -1,5 +1,5 @@
 * Tester clock, reset and test drive, with the SAR logic in d_cosim on the code lines
-.param period=100n t_reset=350n t_test=1u
+.param period=100n t_reset=150n t_test=300n
 
 * tester clock and reset, 1 ns edges
 vclk clk_source 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
