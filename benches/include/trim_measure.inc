@@ -1,4 +1,4 @@
-* Trim search figures from the deck's transient: I_D4/I_D3 error before and after the search, cycles, code
+* Trim search figures from the deck's transient: I_D4/I_D3 error at the nominal code and after the search, cycles, code
 * The deck saves v(vdd), v(clk), v(test), v(done), the code lines, and the top cell's
 * supply-pin probes xdut:vdd_sf#branch (I_D3, into the pin) and xdut:vss_pf#branch (I_D4, out of it).
 .control
