@@ -8,7 +8,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins model flow plots clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins settle model flow plots clean
 
 all: rtl tables cells layout
 
@@ -107,6 +107,11 @@ model: all
 margins: all
 	signoff sim sweeps/margins.toml margins --schematic --at code=0,31 --out build/margins || echo "margins: exited with $$?"
 	$(PYTHON) -m trimlna.runs --config sweeps/margins.toml --bench margins build/margins
+
+# sensing settling after a code step and after test rises, which sets the SAR's cycle counts; outside CI
+settle: all
+	signoff sim sweeps/settle.toml settle --out build/settle || echo "settle: exited with $$?"
+	$(PYTHON) -m trimlna.runs --config sweeps/settle.toml --bench settle build/settle
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@ TheTrimLNA whole chain: on-chip search, then two-tone IIP3 at the code found, in
 .include $ROOT/benches/include/lna.inc
 
 * test falls once the search is done, and the tones start 0.5 us later
-.param t_release=7u t_tones=7.5u
+.param t_release=4.2u t_tones=4.7u
 .include $ROOT/benches/include/sar.inc
 
 * -30 dBm available per tone from 50 ohm
@@ -23,9 +23,9 @@ rstep step_pace 0 1meg
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-let tone_stop = 7.56667u
+let tone_stop = 4.76667u
 print tone_stop
-tran 5p $&tone_stop 7.52667u 2n
+tran 5p $&tone_stop 4.72667u 2n
 linearize v(rf_out)
 wrdata chain.txt v(rf_out)
 .endc

@@ -28,7 +28,8 @@ Whole-period window for the two-tone figures
 Early sizing runs read IIP3 from a 2667-sample window at 5 ps, which is not a whole
 number of 13.33 ns periods. Leakage of the fundamentals into the IM3 bins made the
 improvement look like 3 to 4 dB. The measurement code now refuses any window that
-is not a whole number of periods (three periods, 8000 samples), and the same
+is not a whole number of periods (three periods, 8000 samples at the 5 ps step of
+that time, 2000 at the present 20 ps), and the same
 circuit reads 9.5 dBm with I_D4 on and -2.2 dBm off.
 
 Two drivers on the test pin
@@ -388,3 +389,127 @@ and, after the gm/ID lookup was made to keep each table entry's curves (the sizi
 script went from 59 s to 11 s with the same output), 29 minutes 24 seconds: within the
 30 minutes, with the trim searches still over half of the CPU time. The figure is
 stated in the README.
+
+Checks that passed dead records
+-------------------------------
+
+Figures in this section come from `signoff sim` runs of the bench named at the
+corner named, with the core and the DAC extracted, and from the tests named.
+
+Start-up post. The post measured settling against the record's own final current,
+so a current flat at 1 nA of leakage counted as settled from the start, gave 0 us
+and passed, and a test asserted that result. The final supply current must now
+reach 4.6 mA, half of the typical 9.2 mA, and the record must begin with the supply
+below 10 % of vdd and the current below that level, so a current already at its
+working level before the supply rises fails too. The start-up bench ends at 10.53,
+9.31, 7.89 and 12.04 mA at tt, ss_hot, ss_cold and ff_cold. The flat-leakage case
+is now a test that must fail (tests/test_startup.py).
+
+Two-tone post. The spectral floor was the median of the spectrum, which is zero for
+a flat record, so every tone cleared the 10 dB margin and an IM3 of zero gave an
+infinite IIP3. The post also took whatever single vector a file held and checked
+only that the record held three periods. It now fails on a floor that is not above
+zero, a tone within the rounding of the record (1e-12 of its peak), and any level
+that is not finite. It reads v(rf_out) by name unless told otherwise, and the iip3
+and chain decks print their stop time (tone_stop), at which every record must end.
+Tests cover a flat record, a record of v(rf_in), records cut at 3.2 periods and NaN
+levels (tests/test_measure.py).
+
+Measurements inside decks. The measuring lines lived inside each bench with no test
+of their own, and two of them passed a dead run: an ngspice ``meas avg`` over a
+window that the record never reaches gives 0, so a power or standby run that stopped
+early printed 0 mW or 0 uA, which meets both maximum limits. The ratio and span lines
+divided by currents that nothing checked. Each measuring block (noise figure, power,
+held ratio, standby, DAC span, core current and the trim deck's error, cycle count
+and code) is now an include file read by its bench and by a known-answer deck that
+pytest runs in plain ngspice (tests/test_decks.py and tests/test_trim_deck.py).
+Power and standby check that the record reaches the end of its window, the ratio,
+span and current lines print nothing unless their currents flow the expected way,
+and the trim block needs done to rise and every code line at a rail. Every bench
+printed the same figures at tt after the move.
+
+Noise source at 317 K. The known-answer noise deck showed that ngspice 45 gives a
+resistor written with ``temp=16.85`` the thermal noise of 317 K (the value plus
+300.15 K) at any circuit temperature, so the noise bench read F high by 27/290. The
+noise include now holds the source resistor at 290 K with a ``dtemp`` taken from
+an operating point, and a strict expected failure keeps the ``temp=`` form as a
+listed miss. NF falls by 0.17 dB: 3.70 dB at tt against 3.87 dB before (noise bench
+at each corner, extracted: 3.70, 4.03, 3.25 and 3.45 dB).
+
+Ideal bias in the drawn cells' benches. core_current.sp and dac_span.sp fed their
+cell from ideal current sources sized from the bias branches, so their bias never
+moved with process, supply or temperature as the IP's does, and an ideal source
+stood between blocks. Both now take their bias from the bias cell, and core_current
+takes vb4 from the DAC at code 16, with the bias cell and the DAC on a supply of
+their own so that the row still reads only the drawn core. The core's current now
+moves with the bias: 9.90, 8.75 and 11.33 mA at tt, ss_hot and ff_cold, against
+9.89, 9.70 and 10.03 mA with the ideal sources. The span reads 1.4996, 1.4994 and
+1.4997 against 1.45 to 1.55.
+
+CI time
+-------
+
+Two-tone time step. Each iip3 run made up to three 53.3 ns transients at 5 ps
+steps. Convergence runs of the iip3 bench at tt, ss_hot and ff_cold show that 20 ps
+steps stay within 0.05 dB of 5 ps at -30 dBm and within 0.08 dB at -20 dBm, while
+40 ps steps miss by up to 0.7 dB:
+
+=====  ========  =======  ========  ===========  ==========
+Step   Corner    IIP3 on  IIP3 off  Improvement  CPU s
+=====  ========  =======  ========  ===========  ==========
+5 ps   tt        0.703    -5.917    6.620        713
+20 ps  tt        0.736    -5.881    6.617        275
+40 ps  tt        0.650    -5.775    6.424        169
+5 ps   ss_hot    1.878    -4.688    6.566        734
+20 ps  ss_hot    1.886    -4.643    6.529        307
+40 ps  ss_hot    1.906    -4.525    6.432        190
+5 ps   ff_cold   1.359    -5.813    7.172        707
+20 ps  ff_cold   1.380    -5.789    7.169        285
+=====  ========  =======  ========  ===========  ==========
+
+IIP3 in dBm and improvement in dB at -30 dBm tones, CPU seconds of the whole bench
+at one corner (three runs). The bench now steps at 20 ps. The 13.3 ns of settling
+before the three analysed periods stays, because 10 ns moves the improvement by
+0.08 dB at ss_hot and 6.7 ns by 0.2 dB. The held-code row leaves out tt, where its
+transient repeats the iip3 row's, and the model bench runs its two tones at 20 ps too.
+
+Trim search paced by measured settling. The SAR waited 8 cycles and spent 8 cycles
+on each bit, and the trim deck ran 7 us with the kit flip-flop switching at every
+clock edge. The settle bench (``make settle``, sweeps/settle.toml) steps the code
+lines through the kit buffers with the real bias:
+
+========  ====  =========  ============  =============  ==============
+Corner    Trip  LSB (mV)   Code step,    Code step,     Start, en_pf
+          code             1/2 LSB (ns)  1/4 LSB (ns)   high, low (ns)
+========  ====  =========  ============  =============  ==============
+tt        15    1.63       122           161            153, 681
+ss_hot    18    1.50       120           237            181, 842
+ss_cold   15    1.36       112           112            59, 1016
+ff_cold   12    1.77       65            65             106, 511
+========  ====  =========  ============  =============  ==============
+
+"Settled" means the replica difference within a quarter LSB of its final value and
+the decision changed for the last time. The SAR now waits 10 cycles, so the slowest
+start (en_pf low at ss_cold, where the DAC starts from off) is over 1050 ns after
+test rises, before the MSB trial is sampled, and it decides a bit every 4 cycles,
+which leaves 298 ns between a code edge and its sampling edge, enough for a quarter
+LSB at every corner. Three cycles would leave 198 ns, short of the 237 ns at ss_hot.
+The search takes 37 cycles instead of 55, and the trim deck stops at 4 us as done
+rises. A trim run at tt takes 72 to 79 CPU-s instead of about 128 s, and over 8
+mismatch samples at tt the trimmed error stays at or below 2.79 %.
+
+The untrimmed error is now read with test high at code 16, in the three cycles
+before the bit-3 trial. Before test rises the DAC is still leaving the state in
+which the operating point left it: at tt the core reads I_D4/I_D3 of 0.440 at 0.25
+to 0.45 us against 0.4487 once settled.
+
+Model bench. The model bench changed the code by ``alterparam`` and a ``reset``
+before each of its 32 operating points, and each reset set up the extracted netlist
+again. It now alters the code sources in place, with the same figures to the last
+printed digit, and takes 174 CPU-s at tt instead of 331 s (with the 20 ps tones).
+
+Chain bench at 20 ps. The chain bench keeps its step near 4 ps during the tones with
+an idle PWL whose corners are breakpoints every 20 ps. With corners every 100 ps and
+a 20 ps print step it ran in 125 CPU-s instead of 197 s at tt, but read IIP3 of
+-2.33 dBm against 0.69 dBm, so the chain bench keeps its pacing and its 5 ps step.
+It runs once, at tt.
