@@ -19,7 +19,7 @@ if ! bash flow/run.sh "$work"; then
     exit 1
 fi
 
-# Routed timing, one check at one Liberty corner a session
+# Routed timing, one OpenROAD run for each check and Liberty corner
 worst_slack() {
     local check=$1 liberty=$2 log="$work/timing_$1_$3.log"
     if ! TIMING_LIBERTY="$libraries/$liberty" TIMING_ODB="$results/6_final.odb" \

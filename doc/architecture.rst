@@ -120,8 +120,9 @@ resistor units. Each branch drops 0.25 V, which gives 1.35 mV at the comparator
 for one code. PMOS switches between the loads and the copies of M3 open both
 branches with TEST low. The comparator (a five-transistor OTA, a mirror gain
 stage and a NOR gated by TEST) compares vr3 with vr4, the kit's flip-flop samples
-its decision, and the SAR logic sets one bit every 8 cycles of the 10 MHz tester
-clock. The logic resets to code 16 and holds its code
+its decision, and the SAR logic waits 10 cycles of the 10 MHz tester clock for the
+sensing to start and then sets one bit every 4 cycles, which the settle bench
+(``make settle``) shows to be enough at every corner (failure notes, CI time). The logic resets to code 16 and holds its code
 while TEST is low, so a part that is never trimmed runs at the nominal ratio.
 
 Budgets

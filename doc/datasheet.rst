@@ -127,9 +127,9 @@ Tester procedure
 1. Ramp vdd to its value with test, load and scan_in low. Hold rst_n low for at least
    two clock cycles, then release it. The code register now holds the nominal code 16.
 2. Wait 20 us for the constant-gm bias to settle.
-3. Run clk at 10 MHz and assert test synchronously to clk. The SAR waits 8 cycles,
-   decides one bit every 8 cycles from the MSB down, then shifts the result out.
-   done rises 55 cycles after the rising edge of test.
+3. Run clk at 10 MHz and assert test synchronously to clk. The SAR waits 10 cycles,
+   decides one bit every 4 cycles from the MSB down, then shifts the result out.
+   done rises 37 cycles after the rising edge of test.
 4. Read scan_out on the five rising clock edges before done rises. The bits are the
    code, MSB first, followed by the end-of-range flag on the sixth. The flag is high
    when the search ended on code 0 or 31, which means the part could not reach its

@@ -275,3 +275,118 @@ corners and the three crossings).
      - minor
      - The power row reads 12.64 mW at tt; the page quotes the bench.
      - power row
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The landed design was reviewed with the core and the DAC drawn and extracted: a
+whole ``.ci/run`` on a fresh clone, the iip3 deck with its code forced over the
+DAC, the post scripts fed with records of a dead circuit, and the input impedance
+read back from the sign-off run's S-parameters. Findings 32 to 36 ask for a change
+of the core and its layout, which is not done yet. Findings 37 to 41 and the minor
+items are done, each with the test or run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Least gain and worst S11 fall at 3 GHz at every corner: about 270 fF of
+       parasitic and drain capacitance on the input and about 730 fF on the output.
+     - blocks gain and s11, extracted
+     - Not done yet: a re-sized core with less capacitance on in and out.
+     - pending rows ``trimlna:spec:gain`` and ``trimlna:spec:s11``
+   * - 33
+     - The trim does not aim at the IIP3 peak. With the code forced, IIP3 at tt rises
+       with code over the whole DAC, and r0 = 0.45 has no sweep behind it.
+     - threatens iip3_improvement
+     - Not done yet: a forced-code sweep, r0 from it, and the DAC base re-centred.
+     - iip3_improvement row (6.53 dB at worst in the convergence runs at 20 ps)
+   * - 34
+     - At ff, 1.08 V and 85 C the improvement is 0.23 dB with M2 in triode.
+     - blocks the improvement at a crossing
+     - Not done yet: bounded RL drop and a vbc feed with room at 1.08 V.
+     - pending items ``crossing_improvement`` and ``vbc_feed``
+   * - 35
+     - No run sees the core's wiring resistance; the input gate bus alone is about
+       7.6 ohm in series with M1.
+     - threatens nf and gain on silicon
+     - Not done yet: a comb-fed gate bus, wide rails, and the layout script's
+       resistance and current-density report.
+     - none yet
+   * - 36
+     - The trim compares M4 and the sink against replica copies that are drawn
+       nowhere near them.
+     - threatens ratio on silicon
+     - Not done yet: replicas and M4's reference diode drawn beside M4 and M5 in
+       the core, once every row of the specification stands.
+     - none yet
+   * - 37
+     - The start-up post passes a bias that never starts: a flat leakage current
+       gives 0 us, and a test asserted it.
+     - blocks startup as a check
+     - The final current must reach 4.6 mA, half the typical supply current, and
+       the record must start with the supply and the current low.
+     - tests/test_startup.py (flat leakage and a current already on must fail);
+       startup row (7.9 mA at ss_cold, the lowest final current)
+   * - 38
+     - The IIP3 post passes a flat record, a record of v(rf_in), and a record cut
+       short.
+     - blocks iip3, iip3_improvement and main_tt as checks
+     - It fails on a floor not above zero and on any level that is not finite,
+       reads v(rf_out) by name, and checks each record against the stop time that
+       the deck prints.
+     - tests/test_measure.py (flat, v(rf_in), cut at 3.2 periods, NaN)
+   * - 39
+     - The measurements written inside decks have no known-answer test.
+     - threatens every row they print
+     - Each measuring block is an include file read by its bench and by a
+       known-answer deck. The noise deck's answer also showed the source resistor
+       at 317 K, which is mended (failure notes, Noise source at 317 K).
+     - tests/test_decks.py and tests/test_trim_deck.py, in plain ngspice
+   * - 40
+     - The width test against the gm/ID tables was dropped while the failure notes
+       said it stayed as an expected failure.
+     - rule: a failing case stays in
+     - The sizing script derives M1, M3 and M4 from the schematic's tt operating
+       point at each device's finger width, and the test passes (within 3.2 %).
+     - tests/test_sizing.py, test_derived_width_agrees_with_netlist
+   * - 41
+     - core_current.sp and dac_span.sp bias their cell from ideal current sources.
+     - rule: no ideal source between the IP's blocks
+     - Both take their bias from bias_cgm, and core_current its vb4 from the DAC.
+     - current row of lna_core and span row of dac_id4, in the sign-off run
+
+Minor items, each done:
+
+- A fixed path to the kit in four files: layout/devices.py, layout/plot.py,
+  layout/rules.py and trimlna/gmid.py now require $PDK_ROOT (and $PYTHON_EXE for the
+  PCells). Covered by tests/test_rules.py and tests/test_gmid.py with the variable
+  unset.
+- The sizing script's miss of gm3/(w Cfb) at ff_cold (0.343 against 0.3) is listed
+  in the pending list as ``sizing_cfb_corner``, because a larger Cfb costs S11 at
+  3 GHz until the core is re-sized.
+- The SAR co-simulation test checks the designed cycle count read from the RTL, and
+  the search_cycles row alone judges the 64-cycle budget (tests/test_sar_cosim.py).
+- The Makefile and the plot script read a run's figures from its values.csv through
+  trimlna/runs.py, never from signoff's status lines (tests/test_runs.py and
+  tests/test_plots.py).
+- The flow bench times setup and hold at both the slow and the fast Liberty corner,
+  and each slack row takes the worse of the two (flow run).
+- The M4 minimum-length fault now also has a [[fault]] entry on the own row
+  ``model_cancellation`` (the model's cancellation at the searched code, 0.8 to
+  1.2). On a patched copy the model bench gives 1.56 against 0.99.
+- This page and the architecture page speak of the work and cite documents by title.
+  The crossings and architecture pages carry figures from the current circuit, each
+  naming its run.
+- The pending list names the programmable gain step and the fuse-read path, which
+  are later work and not built.
+- CI time: the trim search is paced by measured settling (37 cycles instead of 55),
+  the two-tone step is 20 ps after a convergence run, and the model bench needs no
+  reset between codes (failure notes, CI time). The README gives the CPU and wall
+  time of the clean-clone run.

@@ -169,10 +169,10 @@ supply pins of M3 and M4 are brought out of the top cell rather than tied inside
 ## Tester procedure
 
 1. Power up with rst_n low, then release it. The code is 16.
-2. Assert test and run clk at 10 MHz. The logic waits 8 cycles, then decides one
-   bit every 8 cycles, MSB first.
+2. Assert test and run clk at 10 MHz. The logic waits 10 cycles, then decides one
+   bit every 4 cycles, MSB first.
 3. Read scan_out: five code bits MSB first, then a flag that is high for code 0 or 31.
-   The search takes 55 cycles from test rising to done.
+   The search takes 37 cycles from test rising to done.
 4. Lower test. The code is held until the next search or reset. Store it.
 5. After each power-up, with test low, shift the stored code in on scan_in (MSB
    first, five clock edges), then hold load high for the next edge. That edge applies
