@@ -14,8 +14,7 @@ cblock rf_block rf_in 1n
 
 * measure with test low
 ac lin 105 0.4g 3g
-let gain_db = db(v(rf_out)/v(rf_in))
-meas ac gain_min_db min gain_db
+.include $ROOT/benches/include/gain.inc
 
 * curve for the datasheet
 set wr_singlescale

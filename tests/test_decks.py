@@ -12,6 +12,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:")
 
 BENCH_INCLUDES = {
+    "ac.sp": ("gain.inc", "known_gain.cir"),
     "noise.sp": ("noise_figure.inc", "known_noise_figure.cir"),
     "power.sp": ("power.inc", "known_power.cir"),
     "held_ratio.sp": ("held_ratio.inc", "known_held_ratio.cir"),
@@ -79,6 +80,32 @@ def test_figure_reader_takes_names_and_numbers_only():
                                          "Doing analysis at TEMP = 27.000000\n"
                                          "code = $&found\n", stderr="")
     assert Run(result).figures == {"nf_db": pytest.approx(4.77121), "supply_current": -1.2e-3}
+
+
+# Least gain over the band
+
+LOW_PASS = "cfilter rf_out 0 {1/(2*3.14159265358979*1000*3e9/sqrt(3))}"
+
+
+def test_gain_of_a_low_pass_is_least_at_3ghz(tmp_path):
+    figures = run_known("known_gain.cir", tmp_path).clean()
+    assert figures["gain_min_db"] == pytest.approx(-6.0206, abs=0.002)
+
+
+def test_gain_of_a_high_pass_is_least_at_0_4ghz(tmp_path):
+    run = run_known("known_gain.cir", tmp_path, [
+        ("rfilter rf_in rf_out 1k", "cfilter rf_in rf_out {1/(2*3.14159265358979*1000*0.4e9*sqrt(3))}"),
+        (LOW_PASS, "rfilter rf_out 0 1k"),
+    ])
+    assert run.clean()["gain_min_db"] == pytest.approx(-6.0206, abs=0.002)
+
+
+def test_gain_fails_on_a_dead_output(tmp_path):
+    without(run_known("known_gain.cir", tmp_path, [(LOW_PASS, "vshort rf_out 0 0")]), "gain_min_db")
+
+
+def test_gain_fails_on_a_sweep_short_of_the_band(tmp_path):
+    without(run_known("known_gain.cir", tmp_path, [("ac lin 105 0.4g 3g", "ac lin 105 0.4g 2.9g")]), "gain_min_db")
 
 
 # Noise figure
