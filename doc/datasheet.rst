@@ -54,31 +54,32 @@ Gain, least over 0.4 to 3 GHz (dB)              9.94     10.93    11.65    >= 10
 Gain, least over 0.4 to 3 GHz (dB)              10.66    11.56    12.18    >= 10      schematic
 S11, greatest over 0.4 to 3 GHz (dB)            -8.34    -8.34    -7.86    <= -8      extracted (open at ss_cold, ff_cold)
 S11, greatest over 0.4 to 3 GHz (dB)            -9.63    -9.57    -8.91    <= -8      schematic
-NF at 1 GHz (dB)                                3.43     3.87     4.18     <= 4.5     extracted
+NF at 1 GHz (dB)                                3.25     3.70     4.03     <= 4.5     extracted
 Rollett K, least, 10 MHz to 20 GHz, codes 0, 31 1.28     1.30     1.41     >= 1       extracted
-IIP3 after trim, -30 dBm tones (dBm)            -0.23    0.70     1.88     >= -6      extracted
-IIP3 improvement over I_D4 off (dB)             6.57     6.62     7.31     >= 6       extracted
-IIP3 after trim, -20 dBm tones (dBm)            -1.00    0.15     0.15     >= -6      extracted
-IIP3, code held from 1.2 V and 27 C (dBm)       -0.12    0.70     1.81     >= -6      extracted
-I_D4/I_D3 error after trim (%)                  0.69     0.96     1.47     <= 5       extracted
-I_D4/I_D3 error, 40 mismatch samples at tt (%)  0.06              2.86     <= 5       extracted
+IIP3 after trim, -30 dBm tones (dBm)            -0.20    0.74     1.89     >= -6      extracted
+IIP3 improvement over I_D4 off (dB)             6.53     6.62     7.31     >= 6       extracted
+IIP3 after trim, -20 dBm tones (dBm)            -0.99    0.18     0.18     >= -6      extracted
+IIP3, code held from 1.2 V and 27 C (dBm)       -0.08    0.74     1.82     >= -6      extracted
+I_D4/I_D3 error after trim (%)                  0.63     0.98     1.56     <= 5       extracted
+I_D4/I_D3 error, 40 mismatch samples at tt (%)  0.01              2.79     <= 5       extracted
 I_D4/I_D3 error with the code held (%)                            2.38     <= 5       extracted
 Code found by the search                        12       15       18       2 to 29    extracted
-Search length (clock cycles)                    55       55       55       <= 64      extracted
+Search length (clock cycles)                    37       37       37       <= 64      extracted
 Start-up settling (us)                          6.5      7.4      9.0      <= 20      extracted
 Supply power, TEST low (mW)                              12.64             <= 15      extracted, tt only
 Sensing blocks' current, TEST low (uA)          0.13     0.20     0.33     <= 1       extracted
 Whole chain, search then IIP3 (dBm)                      0.78              >= -6      extracted, tt only
 =============================================== ======== ======== ======== ========== ==========
 
-The specification's stretch rows gate nothing. IIP3 after trim at tt is 0.70 dBm
-against at least 0 dBm (met), and NF at 1 GHz at tt is 3.87 dB against at most
-3.5 dB (not met, on the pending list); both come from the sign-off run with the core
-and DAC extracted.
+The held-code IIP3 at tt is the iip3 row's own figure, because the code held from
+1.2 V and 27 C is the code searched there. The specification's stretch rows gate
+nothing. IIP3 after trim at tt is 0.74 dBm against at least 0 dBm (met), and NF at
+1 GHz at tt is 3.70 dB against at most 3.5 dB (not met, on the pending list); both
+come from the sign-off run with the core and DAC extracted.
 
 The IIP3 figure depends on the tone level, because the cancellation leaves a
 residue of higher order. With -20 dBm tones the IM3 slope between -25 and -20 dBm
-is 3.05 to 3.65 dB/dB and the improvement is 2.61 to 6.31 dB (extracted, sign-off
+is 3.06 to 3.64 dB/dB and the improvement is 2.61 to 6.35 dB (extracted, sign-off
 run). The IIP3 plot against tone level shows the trend at tt.
 
 The model against the transistors
@@ -91,20 +92,22 @@ gm' and gm'' of the input stage, of M3 with its source resistor and of M4. An AC
 point at 1.5 GHz gives the voltage gain at the tones and the share of the output
 that Cg3 and Cg4 pass to the gates (0.96 and 0.91 at tt), which is where most of the
 difference from a low-frequency series lies. The same command searches the code and
-runs the two-tone transient at it. At tt (``signoff sim signoff/trimlna.toml model
---corner tt``, core and DAC extracted) it gives:
+runs the two-tone transient at it. At tt (the model bench in the sign-off run, core
+and DAC extracted) it gives:
 
 ========================================= ============ ============
 Figure                                    Model        Transistors
 ========================================= ============ ============
-IIP3 at the searched code 15 (dBm)        -1.68        0.70
+IIP3 at the searched code 15 (dBm)        -1.68        0.74
 Improvement over I_D4 off (dB)            4.62         6.62 (iip3 bench)
 Cancellation of M3's second-order current 0.99
-NF (dB)                                   4.22         3.87 (noise bench)
+NF (dB)                                   4.22         3.70 (noise bench)
 Code of the highest IIP3                  31           15 (search)
 ========================================= ============ ============
 
-The model is within 2.38 dB of the transistors against a limit of 3 dB. It is
+The model is within 2.42 dB of the transistors against a limit of 3 dB, and an own
+row holds its cancellation between 0.8 and 1.2 at the searched code, which catches a
+core M4 that no longer matches its reference and replicas. It is
 pessimistic, because it is quasi-static at 1.5 GHz and treats Cfb as a short. Its
 IIP3 keeps rising with code, by 0.05 dB a code, because M3's own gm'' term is larger
 than the second-order residue there. So the model's best code is the top of the range,
@@ -116,9 +119,9 @@ Trim logic timing
 
 The trim logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` at a
 10 MHz clock, repaired at the slow and fast Liberty corners with a 5 % derate. The
-flow run (``signoff sim signoff/trimlna.toml flow``) gives a worst setup slack of
-77.01 ns at the slow corner, a worst hold slack of 0.203 ns at the fast corner (reset
-removal on rst_n) and no detailed-routing violations. The flow extracts one nominal
+flow bench in the sign-off run times setup and hold at both corners: setup slack is
+76.81 ns slow and 78.54 ns fast, hold slack 0.529 ns slow and 0.192 ns fast (reset
+removal on rst_n), and there are no detailed-routing violations. The flow extracts one nominal
 set of parasitics, which both corners use.
 
 Tester procedure
@@ -155,7 +158,7 @@ Block                                         um2        Source
 Core (lna_core), drawn                        19,260     measured on the drawn layout
 I_D4 DAC (dac_id4), drawn                     5,103      measured on the drawn layout
 Bias, replicas, comparator, test mux          7,000      estimated, see below
-Trim logic, routed                            3,451      the flow run (``make flow``), 213 cells
+Trim logic, routed                            3,788      the flow bench in the sign-off run, 250 cells
 ============================================= ========== ============================
 
 The estimate for the undrawn analog blocks is four times their gate and resistor

@@ -306,7 +306,7 @@ items are done, each with the test or run named.
        with code over the whole DAC, and r0 = 0.45 has no sweep behind it.
      - threatens iip3_improvement
      - Not done yet: a forced-code sweep, r0 from it, and the DAC base re-centred.
-     - iip3_improvement row (6.53 dB at worst in the convergence runs at 20 ps)
+     - iip3_improvement row (6.53 dB at worst, ss_hot, in the sign-off run)
    * - 34
      - At ff, 1.08 V and 85 C the improvement is 0.23 dB with M2 in triode.
      - blocks the improvement at a crossing

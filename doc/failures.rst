@@ -508,6 +508,9 @@ before each of its 32 operating points, and each reset set up the extracted netl
 again. It now alters the code sources in place, with the same figures to the last
 printed digit, and takes 174 CPU-s at tt instead of 331 s (with the 20 ps tones).
 
+With these changes the whole ``.ci/run`` on a fresh clone took 14 minutes 29 seconds
+on 8 cores and 93 CPU-minutes, against 29 minutes and 209 CPU-minutes before.
+
 Chain bench at 20 ps. The chain bench keeps its step near 4 ps during the tones with
 an idle PWL whose corners are breakpoints every 20 ps. With corners every 100 ps and
 a 20 ps print step it ran in 125 CPU-s instead of 197 s at tt, but read IIP3 of

@@ -36,9 +36,10 @@ The sign-off run is `make test` on the committed sources, with the core and the
 I_D4 DAC simulated from their extracted layouts (capacitance only) and the other
 blocks from their schematics. The schematic run is `signoff sim
 signoff/trimlna.toml ac sparam noise stability --schematic`, the whole circuit from
-its schematics (the drawn core without wire loads). Corners: tt (1.2 V, 27 C),
-ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Rows
-marked open are listed, with their reason, in `signoff/pending`.
+its schematics (the drawn core without wire loads); its NF figures come from the
+noise bench alone, run again once its source resistor was held at 290 K. Corners:
+tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
+(1.32 V, -20 C). Rows marked open are listed, with their reason, in `signoff/pending`.
 
 | Row | Limit | View and run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -46,68 +47,80 @@ marked open are listed, with their reason, in `signoff/pending`.
 |  |  | schematic, schematic run | 11.56 | 10.66 | 11.04 | 12.18 |
 | S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.34 | -8.18 | -7.86 (open) | -7.97 (open) |
 |  |  | schematic, schematic run | -9.57 | -9.63 | -9.12 | -8.91 |
-| NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.87 | 4.18 | 3.43 | 3.63 |
-|  |  | schematic, schematic run | 3.89 | 4.20 | 3.45 | 3.66 |
+| NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.70 | 4.03 | 3.25 | 3.45 |
+|  |  | schematic, schematic run | 3.72 | 4.04 | 3.26 | 3.48 |
 | Rollett K, least, codes 0 and 31 | >= 1 | extracted, sign-off run | 1.30 | 1.28 | 1.39 | 1.41 |
 |  |  | schematic, schematic run | 1.27 | 1.25 | 1.37 | 1.37 |
-| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.70 | 1.88 | -0.23 | 1.32 |
-| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.62 | 6.57 | 7.31 | 7.14 |
-| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | 0.70 | 1.81 | -0.12 | 1.53 |
-| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | 0.15 | -0.16 | -1.00 | -0.43 |
-| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.81 | 2.61 | 4.50 | 6.31 |
-| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.06 | 3.65 | 3.05 | 3.51 |
-| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.96 | 1.02 | 1.47 | 0.69 |
-| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 0.49 | 2.79 | 1.62 | 1.98 |
+| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.74 | 1.89 | -0.20 | 1.38 |
+| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.62 | 6.53 | 7.31 | 7.17 |
+| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | as iip3 | 1.82 | -0.08 | 1.59 |
+| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | 0.18 | -0.13 | -0.99 | -0.35 |
+| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.82 | 2.61 | 4.52 | 6.35 |
+| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.06 | 3.64 | 3.06 | 3.52 |
+| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.98 | 0.91 | 1.56 | 0.63 |
+| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 0.28 | 2.39 | 0.85 | 2.04 |
 | Code found (own rows) | 2 to 29 | extracted, sign-off run | 15 | 18 | 15 | 12 |
 | Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.37 | 2.38 | 2.38 | 2.38 |
-| Search cycles | <= 64 | extracted, sign-off run | 55 | 55 | 55 | 55 |
+| Search cycles | <= 64 | extracted, sign-off run | 37 | 37 | 37 | 37 |
 | Start-up settling (us) | <= 20 | extracted, sign-off run | 7.4 | 8.3 | 9.0 | 6.5 |
 | Power, TEST low (mW) | <= 15 | extracted, sign-off run | 12.64 |  |  |  |
 | Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.78 |  |  |  |
 | Sensing blocks, TEST low (uA, own row) | <= 1 | extracted, sign-off run | 0.20 | 0.16 | 0.13 | 0.33 |
-| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.96 |  |  |  |
-| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.70 |  |  |  |
-| Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.87 (open) |  |  |  |
-| Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, model run | 2.38 |  |  |  |
-| Trim logic: setup slack at slow, hold slack at fast, 5 % derate (ns) | >= 0 | routed, flow run | 77.01, 0.203 |  |  |  |
-| Trim logic: detailed-routing violations | 0 | routed, flow run | 0 |  |  |  |
+| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.99 |  |  |  |
+| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.74 |  |  |  |
+| Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.70 (open) |  |  |  |
+| Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, sign-off run | 2.42 |  |  |  |
+| Model's cancellation of M3's second-order current at the searched code (own row) | 0.8 to 1.2 | model and extracted, sign-off run | 0.99 |  |  |  |
+| Trim logic: setup slack, worse of slow and fast, 5 % derate (ns) | >= 0 | routed, sign-off run | 76.81 |  |  |  |
+| Trim logic: hold slack, worse of slow and fast, 5 % derate (ns) | >= 0 | routed, sign-off run | 0.192 |  |  |  |
+| Trim logic: detailed-routing violations | 0 | routed, sign-off run | 0 |  |  |  |
 
-Over the 40 mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3
-error of 0.06 to 2.86 % and an untrimmed one of at most 4.11 %. The logic bench
-reports 0 failures and 0 unknown outputs after reset. The whole `.ci/run` on a fresh clone with an empty HOME took
-29 minutes 24 seconds on this machine's 8 cores (209 CPU-minutes), within the 30 minutes
-aimed at but with little to spare; the run of the commit before the faster gm/ID lookup
-took 28 minutes 58 seconds. The sign-off run's rows took 1554 s of that, with the cores
-busy to its end. Its 45 trim searches alone took 6,811 s by ngspice's own count
-(about 150 s each, over half of the CPU time): each holds the extracted DAC and the kit
-flip-flop, whose switching sets about 45 time steps at every clock edge, over 70
-clock cycles. An earlier machine ran the same trim deck 2.2 times slower, and the whole
-run there took 70 minutes.
+The held-code IIP3 row leaves out tt, where the code held from 1.2 V and 27 C is the
+code that the iip3 row searches, so its figure is the iip3 row's. Over the 40
+mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3 error of 0.01 to
+2.79 % and an untrimmed one of at most 3.87 %. The logic bench reports 0 failures
+and 0 unknown outputs after reset. The flow bench times the routed logic at both
+Liberty corners: setup slack 76.81 ns slow and 78.54 ns fast, hold slack 0.529 ns
+slow and 0.192 ns fast.
+
+The whole `.ci/run` on a fresh clone with an empty HOME took 14 minutes 29 seconds on
+this machine's 8 cores and 93 CPU-minutes (5,541 s user and 54 s system, measured with
+`/usr/bin/time`), on the commit before the gain measurement moved to an include
+file. The sign-off stage's rows took 659 s of that. Most of the CPU time goes to the
+45 trim searches (about 75 s each), which hold the extracted DAC and the kit
+flip-flop, whose switching sets about 45 time steps at every clock edge, and to the
+two-tone transients. The failure notes (CI time) give what was done to bring the run
+from 209 CPU-minutes down to this.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
 
-The flow run is `signoff sim signoff/trimlna.toml flow`, the trim logic through the
-kit's OpenROAD flow (`make flow`, 213 standard cells without the fillers, 3,451 um2). The model run is `signoff sim signoff/trimlna.toml model --corner tt` (the row's
-own bench, also part of the sign-off run). At tt the model gives -1.68 dBm at the
-searched code 15 against the transistors' 0.70 dBm, an improvement of 4.62 dB and NF
-of 4.22 dB, and its best code is 31. `make model` prints the same at every corner,
+The flow bench is part of the sign-off run and can run alone as `signoff sim
+signoff/trimlna.toml flow` or `make flow`: the trim logic through the kit's OpenROAD
+flow, 250 standard cells without the fillers in 3,788 um2. The model bench is part of
+the sign-off run too (`signoff sim signoff/trimlna.toml model --corner tt` alone). At
+tt the model gives -1.68 dBm at the searched code 15 against the transistors' 0.74 dBm,
+an improvement of 4.62 dB, a cancellation of 0.99 and NF of 4.22 dB, and its best
+code is 31. `make model` prints the same at every corner,
 code by code. The datasheet (doc/datasheet.rst) gives every figure with min, typical
 and max, its view and run, the tester procedure, the area and the plots.
 
 Planted faults, each a patch that CI applies to a copy: the logic keeps a trial bit
-the wrong way round (caught by the logic bench), Cg4 taken from the cascode node
-(caught by the stability row), a DAC unit on the wrong bit line (caught by LVS), and
-M4 drawn at 0.13 um while its reference and replicas stay at 0.5 um (caught by the
-held-code ratio row, 16 to 71 % over the corners in the sign-off run's fault check,
-core schematic and DAC extracted). With that last patch applied to a copy, `signoff sim
-signoff/trimlna.toml model --corner tt` (model against the same view) prints I_D4/I_D3 of 0.243 at the searched code instead of 0.446, a cancellation of
-1.56 instead of 0.99, and a best code of 0 instead of 31 (those three from the model run
-above, core extracted).
+the wrong way round (caught by the logic bench, 73 failures), Cg4 taken from the
+cascode node (caught by the stability row, K of 0.52 at worst), a DAC unit on the
+wrong bit line (caught by LVS), and M4 drawn at 0.13 um while its reference and
+replicas stay at 0.5 um. That last patch has two entries: the held-code ratio row
+catches it at 16 to 71 % over the corners, and the model's cancellation row at 1.56
+against 0.8 to 1.2. These figures come from the sign-off run's fault check, with the
+core from its schematic in the M4 copy and the DAC extracted. A `signoff sim` run of
+the model bench at tt on a patched copy shows where the 1.56 comes from: I_D4/I_D3 of
+0.243 at the searched code instead of 0.446, and a best code of 0 instead of 31.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of supply,
-temperature and passives (results on the Crossings page in doc/), and `make
-margins` prints Vds - Vdsat of every stacked device at codes 0 and 31.
+temperature and passives (results on the Crossings page in doc/), `make margins`
+prints Vds - Vdsat of every stacked device at codes 0 and 31, and `make settle`
+measures how long the trim sensing takes to settle after a code step and after test
+rises, which sets the SAR's cycle counts.
 
 A few facts the benches rest on:
 
