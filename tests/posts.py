@@ -1,11 +1,13 @@
 """Running a bench's post script as signoff does, and reading its figures."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LOG_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def run_post(script, *args, folder=None, environment=None):
@@ -26,3 +28,13 @@ def figures(result):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def log_figures(text):
+    """The `name = number` lines of an ngspice log as a dict of floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = LOG_FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from posts import log_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "sar_cosim.sp"
 IMAGE = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
@@ -22,7 +24,6 @@ CLOSED_LOOP_LINE = (
     " + 2*v(code1) + v(code0)) > 19.5*vdd)"
 )
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 REQUIRED = ("t_clock_rise2", "t_clock_rise3", "t_test_rise", "t_done_rise",
             "clock_period", "final_code", "scan_flag", "loaded_code", "loaded_frame",
             "frame_end")
@@ -41,11 +42,7 @@ def designed_cycles(text):
 
 def parse_figures(text):
     """Return the `name = number` lines of an ngspice log as a dict of floats."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = log_figures(text)
     missing = [name for name in REQUIRED if name not in figures]
     if missing:
         raise ValueError(f"ngspice output lacks {', '.join(missing)}")

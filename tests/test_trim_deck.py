@@ -1,15 +1,15 @@
 """The trim deck's measuring block on a record with known currents, code and logic edges."""
 
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from posts import log_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "known_trim.sp"
 FIGURES = ("untrimmed_error_pct", "ratio_error_pct", "cycles", "code")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # Lines of the known deck that the cases below rewrite
 DONE_LINE = "vdone done 0 pwl(0 0 3.2u 0 3.201u {vdd})"
@@ -18,16 +18,6 @@ PF_LINE = "ipf vdd vss_pf pwl(0 0.6m 1.1u 0.6m 1.15u 0.9m 2.75u 0.9m 2.8u 0.6m 3
 
 
 CODE3_LINE = next(line for line in DECK.read_text().splitlines() if line.startswith("vcode3 "))
-
-
-def parse_figures(text):
-    """Return the `name = number` lines of an ngspice log as a dict of floats."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def run_deck(directory, replacements=()):
@@ -40,7 +30,7 @@ def run_deck(directory, replacements=()):
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
                             capture_output=True, text=True, timeout=120)
-    return result, parse_figures(result.stdout)
+    return result, log_figures(result.stdout)
 
 
 def test_known_record(tmp_path):
