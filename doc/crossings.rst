@@ -56,7 +56,7 @@ of the bias.
 S11 at ff_cold_wcs misses by the same 0.03 dB as at ff_cold, where Cfb's plates
 load the input of the drawn core (failure notes, Drawn core).
 
-NF reads 0.15 to 0.17 dB lower than in the earlier run of this page, because the
+NF reads 0.15 to 0.18 dB lower than in the earlier run of this page, because the
 noise bench now holds its source resistor at 290 K (failure notes, Noise source at
 317 K).
 

@@ -506,7 +506,8 @@ to 0.45 us against 0.4487 once settled.
 Model bench. The model bench changed the code by ``alterparam`` and a ``reset``
 before each of its 32 operating points, and each reset set up the extracted netlist
 again. It now alters the code sources in place, with the same figures to the last
-printed digit, and takes 174 CPU-s at tt instead of 331 s (with the 20 ps tones).
+printed digit, and takes 174 CPU-s at tt instead of 331 s with the 20 ps tones
+(``signoff sim signoff/trimlna.toml model --corner tt``, core and DAC extracted).
 
 With these changes the whole ``.ci/run`` on a fresh clone took 14 minutes 29 seconds
 on 8 cores and 93 CPU-minutes, against 29 minutes and 209 CPU-minutes before.
