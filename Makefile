@@ -8,7 +8,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIG := signoff/trimlna.toml
 TYPICAL_BENCHES := power ac sparam noise iip3 trim chain startup
 
-.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins settle model flow plots clean
+.PHONY: all venv rtl tables cells layout pictures rules sizing pytest signoff pending test run crossings margins settle codes model flow plots clean
 
 all: rtl tables cells layout
 
@@ -112,6 +112,13 @@ margins: all
 settle: all
 	signoff sim sweeps/settle.toml settle --out build/settle || echo "settle: exited with $$?"
 	$(PYTHON) -m trimlna.runs --config sweeps/settle.toml --bench settle build/settle
+
+# two-tone IIP3 and its improvement over I_D4 off at every other code and the top one, tt,
+# ss_hot and ff_cold, core and DAC extracted; outside CI (about 250 CPU-minutes)
+CODE_SWEEP := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28,30,31
+codes: all
+	signoff sim sweeps/codes.toml iip3_code --at code=$(CODE_SWEEP) --out build/codes || echo "codes: exited with $$?"
+	$(PYTHON) -m trimlna.codes build/codes --codes $(CODE_SWEEP) --out doc/codes.csv
 
 clean:
 	rm -rf build spec

@@ -25,6 +25,8 @@ SPAN = 4
 PIN_DBM = -30.0
 # two-tone step and stop of the iip3 bench, from its convergence runs
 TONE_STEP = 20e-12
+# the simulator's step is held to 10 ps, as in the two-tone bench
+TONE_MAX_STEP = 10e-12
 TONE_STOP = 53.34e-9
 TONE = 1.5e9
 SOURCE = 50.0
@@ -170,7 +172,7 @@ def two_tone_deck(header, netlist, code):
         ".save v(rf_out)",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"alterparam code = {code}", "reset",
-        f"tran {TONE_STEP:.6g} {TONE_STOP:.6g} 0 {TONE_STEP:.6g}", "linearize v(rf_out)",
+        f"tran {TONE_STEP:.6g} {TONE_STOP:.6g} 0 {TONE_MAX_STEP:.6g}", "linearize v(rf_out)",
         "wrdata two_tone.txt v(rf_out)",
         ".endc", ".end",
     ]

@@ -6,7 +6,7 @@ vrf rf_source 0 0
 rrf rf_source rf_block 50
 cblock rf_block rf_in 1n
 
-.save v(vdd) i(vdd)
+.save v(vdd) i(vdd) v(rf_out) v(xdut.vbleed)
 
 .control
 set wr_singlescale
@@ -15,10 +15,10 @@ alterparam supply_start=0
 alterparam supply_ramp=100n
 reset
 tran 10n 40u 0 20n
-wrdata startup_fast.txt v(vdd) i(vdd)
+wrdata startup_fast.txt v(vdd) i(vdd) v(rf_out) v(xdut.vbleed)
 alterparam supply_ramp=100u
 reset
 tran 50n 140u 0 100n
-wrdata startup_slow.txt v(vdd) i(vdd)
+wrdata startup_slow.txt v(vdd) i(vdd) v(rf_out) v(xdut.vbleed)
 .endc
 .end

@@ -14,8 +14,10 @@ cblock rf_block rf_in 1n
 .save v(vdd) v(clk) v(done) v(test) v(code0) v(code1) v(code2) v(code3) v(code4) xdut:vdd_sf#branch xdut:vss_pf#branch
 
 * Done rises 37 cycles after test, about 3.95 us, and the run stops just after it,
-* since every figure is read by then. Steps are set by the clock edges, so 10 ns is the cap.
-.tran 1n 4u 0 10n
+* since every figure is read by then. Steps are set by the clock edges; a 5 ns cap carries
+* the mismatch sample whose step collapsed at 10 ns as the sampling flip-flop met a slow
+* decision, at about the same run time (failure notes, Trim run stopped at a slow decision).
+.tran 1n 4u 0 5n
 
 .include $ROOT/benches/include/trim_measure.inc
 .end

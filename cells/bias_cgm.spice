@@ -15,10 +15,17 @@ xm_start_pull start vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1           ; weak 
 xm_start_sense start vbc vss vss sg13_lv_nmos w=2u l=0.5u ng=1           ; holds start low once vbc, and with it the cascodes, is up
 xm_start_kick vbp start vss vss sg13_lv_nmos w=1u l=0.5u ng=1            ; pulls vbp down while the loop is off
 
+* vbc feed: a copy of a quarter of the loop current, turned round twice so that the
+* source of vbc runs in weak inversion and keeps its margin at 1.08 V and 85 C
+xm_feed_copy feed_n vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=1             ; a quarter of the loop current
+xm_feed_diode feed_n feed_n vss vss sg13_lv_nmos w=4u l=2u ng=1
+xm_feed_mirror feed_p feed_n vss vss sg13_lv_nmos w=4u l=2u ng=1
+xm_feed_p feed_p feed_p vdd vdd sg13_lv_pmos w=160u l=1u ng=8             ; weak inversion, Vsg well under vbp's
+xm_vbc_source vbc feed_p vdd vdd sg13_lv_pmos w=160u l=1u ng=8           ; Vdsat near 4 kT/q
+
 * vbc from a diode at M2's density on an rppd, so x tracks Vdsat
-xm_vbc_source vbc vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=1               ; a quarter of the loop current
 xm_vbc_diode vbc vbc vbc_source vss sg13_lv_nmos w=1.225u l=0.13u ng=1   ; M2's density at a quarter of the unit current
-xr_vbc vbc_source vss vss rppd w=0.5u l=20.746u                          ; 10.8 kohm puts x near 0.3 V
+xr_vbc vbc_source vss vss rppd w=0.5u l=15.08u                           ; 7.9 kohm: x near 0.23 V at ss_cold, the most of the vbc feed's and M1's margins (r_vbc sweep, make margins)
 
 * vb1 from a cascoded two-finger copy of M1 and M2
 xm_vb1_source vb1 vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=8              ; twice the unit current charges the external block in a few us

@@ -1,5 +1,5 @@
-* TheTrimLNA core: cascoded input, rppd load, degenerated source follower, current sink and positive-feedback device
-.subckt lna_core in out vdd vss vdd_sf vss_pf vb1 vbc vb4 vb5
+* TheTrimLNA core: cascoded input with a level-holding bleed, rppd load, degenerated source follower, current sink and positive-feedback device
+.subckt lna_core in out vdd vss vdd_sf vss_pf vb1 vbc vb4 vb5 vbleed
 
 * input and cascode
 xm_input x in vss vss sg13_lv_nmos w=370u l=0.13u ng=74          ; 74 fingers of the bias loop's unit, gm1 RL near 4.6
@@ -9,7 +9,11 @@ xc_bias_bypass vb1 vss cap_cmim w=36.51u l=36.51u                ; 2 pF puts Rb'
 xc_cascode_bypass vbc vss cap_cmim w=36.51u l=36.51u             ; 2 pF holds the cascode gate at RF ground
 
 * load
-xr_load vdd out vss rppd w=40u l=9.101u                          ; RL 61 ohm, 8.5 mA over 40 um of width
+xr_load vdd out vss rppd w=40u l=10.486u                         ; RL 70 ohm, gm1 RL near 5; the loop holds its drop at vdd/3
+
+* bleed into the cascode node, gate set by the level loop
+xm_bleed x vbleed vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40       ; I_D1 less I_RL, up to 4.7 mA at ff 1.08 V 85 C, still saturated there
+xc_bleed_gate vbleed vdd cap_cmim w=36.51u l=36.51u              ; 2 pF holds the bleed's gate to vdd at RF
 
 * source follower, gate tied to vdd through Rg3
 xc_follower out g3 cap_cmim w=36.51u l=36.51u                    ; Cg3 2 pF, bottom plate on the gate side, corner with Rg3 below 1 MHz
@@ -24,5 +28,5 @@ xc_feedback in fb cap_cmim w=77.46u l=77.46u                     ; Cfb 9 pF, bot
 * positive feedback from the output
 xc_pf out g4 cap_cmim w=36.51u l=36.51u                          ; Cg4 2 pF, bottom plate on the gate side
 xr_pf_gate g4 vb4 vss rhigh w=0.5u l=30u                         ; Rg4 97 kohm from the DAC reference
-xm_pf fb g4 vss_pf vss sg13_lv_nmos w=39u l=0.5u ng=10           ; gm/ID near 10 for more gm'/gm than M3, 20 um2 for matching
+xm_pf fb g4 vss_pf vss sg13_lv_nmos w=27.6u l=0.354u ng=10       ; gm/ID near 10, W/L of the 20 um2 device at half its gate area, for less load on out
 .ends lna_core

@@ -1,8 +1,9 @@
-* TheTrimLNA analog top: core, bias, I_D4 DAC, trim replicas, comparator, sampling flip-flop, test mux
+* TheTrimLNA analog top: core, level loop, bias, I_D4 DAC, trim replicas, comparator, sampling flip-flop, test mux
 .subckt trimlna rf_in rf_out vdd vss vdd_sf vss_pf en_pf test clk rst_n atest_sel atest code0 code1 code2 code3 code4 cmp
 
 * signal path
-xcore rf_in rf_out vdd vss vdd_sf vss_pf vb1 vbc vb4 vb5 lna_core
+xcore rf_in rf_out vdd vss vdd_sf vss_pf vb1 vbc vb4 vb5 vbleed lna_core
+xlevel vdd vss vbp rf_out vbleed level_loop
 
 * bias and I_D4 DAC
 xbias vdd vss vbp vb1 vbc vb5 ibias bias_cgm
@@ -26,6 +27,7 @@ c_wire_vb4 vb4 vss 30f
 c_wire_vb1 vb1 vss 30f
 c_wire_vbc vbc vss 30f
 c_wire_vb5 vb5 vss 30f
+c_wire_vbleed vbleed vss 30f
 c_wire_vbp vbp vss 60f
 c_wire_vr3 vr3 vss 20f
 c_wire_vr4 vr4 vss 20f

@@ -27,7 +27,7 @@ Signal path
    out <-------------+                          |
                      |                         R3s (rppd)
                     M2 (cascode, vbc)           |
-                     | x                        fb ----||---- in  (Cfb)
+     bleed (vbleed) -+ x                        fb ----||---- in  (Cfb)
    in = rf_in ----- M1                          |    |
                      |                        M5     M4 (positive feedback)
                     vss                  (sink, vb5)  gate g4 --||-- out (Cg4),
@@ -66,6 +66,49 @@ rf_in is M1's gate at the bias vb1, reached through Rb. The source is AC-coupled
 outside the IP, as on a tester's bias tee. Benches model it as a 50-ohm port
 with a 1 nF block.
 
+Level loop and bleed
+--------------------
+
+The gain is gm1 RL = (gm/ID)1 x (RL's drop), and the constant-gm bias holds gm1 RL,
+so without help RL's drop grows as gm/ID falls when hot: out sank to 513 mV at
+ss_hot in the what-ifs, M2 left saturation, and the cancellation, which needs the
+whole stack saturated under the two tones, fell with it (Design review, findings 34,
+45 and 47). A PMOS bleed from vdd into the cascode node x carries the part of I_D1
+that RL does not, and a slow loop sets its gate so that RL's drop stays at vdd/3 at
+every corner and crossing. out then sits at 2 vdd/3 (0.72 V at 1.08 V, 0.88 V at
+1.32 V), with M2 and the bleed at least 100 mV from the edge.
+
+::
+
+        vdd -- 3 equal rhigh units --> reference = vdd/3
+        out -- 2 equal rhigh units --> sense = out/2  (0.15 pF: pole near 20 MHz)
+        PMOS pair (tail from vbp), NMOS mirror, 4 pF at control
+        control --> NMOS drive --> PMOS diode at vbleed (1/100 of the bleed)
+        vbleed --> bleed 200 um x 0.5 um, vdd to x, 2 pF from its gate to vdd
+
+- The level is a ratio of vdd from equal rhigh units, not a drop of the
+  constant-gm current on rppd, which would scale exactly like RL's own drop
+  (finding 45). The amplifier compares out/2 with vdd/3, so out is 2 vdd/3 within
+  the loop's DC error.
+- The bleed feeds x rather than out: its drain capacitance (about 150 fF at 200 um)
+  then sits on the low-impedance cascode node, where it moves the cascode pole
+  gm2/(2 pi Cx) to 9 to 12 GHz, instead of on out, where it would lower the output
+  pole. M2 carries I_RL only, so RL and M2's current fall together.
+- The bleed is sized at its largest current, I_D1 less I_RL at ff, 1.08 V, 85 C (4.4
+  mA on paper), and stays saturated there with 290 mV.
+- RL is 70 ohm, gm1 RL near 5.7 on paper. With the drop held at vdd/3 the bleed
+  carries 1.0 to 4.4 mA over the seven cases and never reaches zero, so the loop
+  never rails.
+- The loop's bandwidth stays well under the 10 MHz where the Rollett K row starts: a
+  dominant pole from 4 pF at the amplifier's output, the bleed's gate pole near 6 MHz
+  (2 pF against the diode's 1/gm) and the sense pole near 20 MHz.
+
+The sizing script prints the level loop's DC gain, crossover and phase margin on
+paper, and the loop_gain bench measures them on transistors with the loop broken at
+the amplifier's output and the real gate network in place. The start-up bench
+saves rf_out and vbleed, and its post fails unless out settles within 6 % of 2 vdd/3;
+copies with the bleed's gate held at either rail fail it.
+
 Bias
 ----
 
@@ -81,7 +124,7 @@ long devices' gm.
 Output    Made from                                              Current at tt
 ========  =====================================================  ==================
 vbp       PMOS diode of the loop                                 115 uA a branch
-vbc       quarter-current diode at M2's density on 10.8 kohm     29 uA
+vbc       quarter-current diode at M2's density on 7.9 kohm      29 uA
 vb1       cascoded two-finger copy of M1 and M2                  230 uA
 vb5       one finger of the sink on ten times R5                 75 uA
 vb4       I_D4 DAC into one finger of M4                         61 uA at code 16
@@ -128,47 +171,57 @@ while TEST is low, so a part that is never trimmed runs at the nominal ratio.
 Budgets
 -------
 
-The sizing script (trimlna/sizing.py) prints every budget line at tt, ss_hot,
-ss_cold and ff_cold from the project's gm/ID tables. The main lines at tt and at
-the worst corner, as it prints them for the circuit on this page (model):
+The sizing script (trimlna/sizing.py) prints every budget line at the four
+corners and the three crossings (ff at 1.08 V and 85 C with bcs passives, ss at
+1.08 V and 85 C with bcs passives, ff at 1.32 V and -20 C with wcs passives) from
+the project's gm/ID tables. The main lines at tt and at the worst case, as it prints
+them for the circuit on this page (``make sizing``, model):
 
-==========================================  ========  =============  ===========
-Line                                        tt        worst          corner
-==========================================  ========  =============  ===========
-I_D1                                        7.7 mA    6.2 mA         ss_cold
-A = gm1 RL                                  4.81      4.75           ss_hot
-RL drop                                     0.47 V    0.49 V         ss_hot
-M1, M2 Vds - Vdsat                          103, 247  98, 97 mV      ss_hot
-fb at code 31                               0.49 V    0.35 V         ss_cold
-M4 Vds - Vdsat at code 31                   285 mV    119 mV         ss_hot
-sink Vds - Vdsat at code 31                 277 mV    114 mV         ss_hot
-power, sizing currents                      11.0 mW                  tt only
-NF estimate                                 4.08 dB   4.35 dB        ss_hot
-trim error, 3.2 sigma                       4.8 %                    tt
-==========================================  ========  =============  ===========
+==========================================  ========  =============  ===============
+Line                                        tt        worst          case
+==========================================  ========  =============  ===============
+I_D1                                        8.3 mA    10.3 mA        ff_hot_low
+I_RL, bleed                                 5.7, 2.5  5.7, 4.6 mA    ff_hot_low
+RL drop, held by the level loop             0.40 V    0.36 V         1.08 V cases
+A = gm1 RL                                  5.76      5.55           ss_hot_bcs
+gain at 3 GHz                               12.2 dB   11.7 dB        ss_hot
+M1 Vds - Vdsat                              76 mV     60 mV          ff_cold_wcs
+M2, bleed Vds - Vdsat                       353, 595  207, 279 mV    ff_hot_low, ss_hot_bcs
+M4, sink Vds - Vdsat at code 31             263, 258  100, 95 mV     ss_hot (corners)
+                                                      34, 31 mV      ss_hot_bcs
+level loop DC gain, phase margin            30, 71    29 dB, 69 deg  ff_cold_wcs, ff_cold
+supply power                                12.0 mW   14.3 mW        ff_cold
+NF estimate                                 4.18 dB   4.67 dB        ff_hot_low
+trim error, 3.2 sigma                       6.1 %                    tt
+==========================================  ========  =============  ===============
 
 The sizing script solves the bias loop on the tables and reads its unit current
-about 10 % below the transistor operating point (104 against 115 uA at tt), so
-its currents are a little low throughout. The benches are the figures: the power
-bench reads 12.6 mW at tt in the sign-off run (core and DAC extracted), and ``make
-margins`` prints Vds - Vdsat of every stacked device from the schematic's operating
-point (62 mV at least over the sign-off corners, the sink at ss_hot and code 31).
+about 10 % below the transistor operating point, so its currents are a little low
+throughout. The benches are the figures: the power bench reads the supply power in
+the sign-off run (core and DAC extracted), and ``make margins`` prints Vds - Vdsat of
+every stacked device from the schematic's operating point. The paper's misses are
+in the pending list, each with the transistors' figure beside it.
 
 Trim error. The search balances I4b = r0 (I4a + I5a) in the replicas, so the core
 ratio moves by -(e4b - r0 e4a) + (1 - r0) e5a, where e are the relative current
 errors of the copies against the core. The random terms add in quadrature at
-3.2 sigma, and half an LSB is added: M4 (39 by 0.5 um) against its two copies
-gives 1.15 % sigma, the copy of M4 in the I_D3 branch 0.6 %, the sink 0.4 % and
-the comparator offset (0.8 mV against 1.35 mV a code) 0.44 %. Core M4's own area is
-the largest term, and it cannot grow without loading the output.
+3.2 sigma, and half an LSB is added: M4 (27.6 by 0.354 um, half the gate area of
+the first core, for less load on out) against its two copies gives 1.54 % sigma,
+the copy of M4 in the I_D3 branch 0.80 %, the sink 0.36 % and the comparator
+offset 0.40 %. On paper the total at 3.2 sigma is 6.1 %, over the 5 % that the
+ratio rows allow, while the 40-sample ratio row, which judges the trimmed error on
+transistors, reads the figure given in the datasheet. Core M4's own area is the
+largest term, and it cannot grow without loading the output.
 
 Layout. The core and the DAC are drawn, and the sign-off rows simulate them
-extracted. In the core's extraction (`signoff extract signoff/lna_core.toml`) the
-wiring adds about 46 fF on in, 89 fF on fb (mostly Cfb's bottom plate) and 72 fF
-on out. Between the schematic run and the sign-off run (core extracted) of the
-README's results table, this costs up to 1.5 dB of S11 and 0.7 dB of gain at 3 GHz. M1 and M2 are interleaved 5 um fingers that share the x
-junctions, and the DAC units with M4's reference diode form a common-centroid
-array with dummies.
+extracted. In the core's extracted netlist from the sign-off run the wiring adds
+about 59 fF on in, 88 fF on fb (mostly Cfb's bottom plate), 74 fF on out and 72 fF
+on x, where the bleed's drain joins M1 and M2; no net is touched by capacitors
+alone. The sizing script carries these figures. Between the schematic and the
+extracted core this costs about 1 dB of S11 and 0.7 dB of gain at 3 GHz (README,
+results). M1 and M2 are interleaved 5 um fingers that share the x junctions, the
+bleed and its gate capacitor sit beside RL, and the DAC units with M4's reference
+diode form a common-centroid array with dummies.
 
 Tone level. The locked rows use -30 dBm a tone. IIP3 is also printed with
 -20 dBm tones, with the improvement and the IM3 slope beside it, because the

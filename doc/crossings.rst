@@ -22,45 +22,49 @@ Results
 -------
 
 The figures below come from one ``make crossings`` run on the current circuit and
-benches (`signoff sim sweeps/crossings.toml` of each bench, core and DAC extracted,
-two-tone step 20 ps, the 37-cycle search). The run took 740 CPU-seconds, 4.8 minutes
-on 8 cores.
+benches (``signoff sim sweeps/crossings.toml`` of each bench, core and DAC extracted,
+two-tone step held to 10 ps, the 37-cycle search), with the level loop holding RL's
+drop at vdd/3. The run took 2,129 CPU-seconds (35 CPU-minutes, 34 minutes of wall
+time on 8 cores shared with other runs).
 
 =========================  =========  ==========  ==========  ===========
 Row                        Limit      ff_hot_low  ss_hot_bcs  ff_cold_wcs
 =========================  =========  ==========  ==========  ===========
-Gain (dB)                  >= 10      10.28       10.03       11.21
-S11 (dB)                   <= -8      -8.24       -8.24       -7.97 (miss)
-NF (dB)                    <= 4.5     4.20        4.19        3.35
-Rollett K, codes 0 and 31  >= 1       1.31        1.35        1.39
-IIP3 (dBm)                 >= -6      -1.69       -0.49       -0.60
-IIP3 improvement (dB)      >= 6       0.19 (miss) 1.59 (miss) 6.65
-Start-up (us)              <= 20      6.3         6.9         7.9
-I_D4/I_D3 after trim (%)   <= 5       1.01        1.74        1.08
-Code found                 2 to 29    16          17          11
+Gain (dB)                  >= 10      11.55       11.13       11.98
+S11 (dB)                   <= -8      -8.93       -8.96       -8.67
+NF (dB)                    <= 4.5     4.40        4.36        3.50
+Rollett K, codes 0 and 31  >= 1       1.16        1.19        1.21
+IIP3 (dBm)                 >= -6      3.90        3.30        -1.96
+IIP3 improvement (dB)      >= 6       8.27        7.52        5.89 (miss)
+Start-up (us)              <= 20      6.6         7.0         7.9
+I_D4/I_D3 after trim (%)   <= 5       1.55        1.42        0.74
+Code found                 2 to 29    17          20          12
 Standby (uA)               <= 1       0.66        0.16        0.33
 =========================  =========  ==========  ==========  ===========
 
-Every block keeps working: the bias starts, the search ends inside the DAC's range
-and meets the ratio, and gain, NF and K hold. Three rows miss, and each stands in
-``signoff/pending``.
+Every block keeps working, and the two hot crossings, where the improvement had
+fallen to 0.19 and 1.59 dB with M2 in triode, now keep 8.27 and 7.52 dB: the bleed
+holds out at 2 vdd/3 and M2 at least 180 mV from the edge there (``make margins``,
+schematic).
 
-The IIP3 improvement collapses at the two hot cases. ``make margins`` shows why:
-at ff, 1.08 V and 85 C the constant-gm loop raises I_D1 so far that M2 sits 46 mV
-inside triode (least stacked margin -46 mV at codes 0 and 31), and at ss, 85 C with
-bcs passives the least margin is 7 mV at code 31. The distortion of the cascode then
-dominates with I_D4 on and off alike. IIP3 itself still meets its row. A mend needs
-headroom in the cascode at hot and fast, which the sign-off corners do not yet ask
-of the bias.
+The improvement misses at ff, 1.32 V, -20 C with wcs passives, by 0.11 dB. The
+search ends on code 12 there, the lowest of all cases, and the forced-code bench at
+that case (core and DAC extracted) gives 5.89, 6.02 and 6.13 dB at codes 12, 14 and
+16: a ratio two codes higher would meet the row, but it would take S11 at ss_cold,
+already -8.44 dB at code 17 in the sign-off run, further from the -8.5 dB aim. Two
+changes of the core were tried as well (failure notes, Improvement at ff, 1.32 V,
+-20 C with wcs passives), and the row stays in ``signoff/pending`` with its figure.
 
-S11 at ff_cold_wcs misses by the same 0.03 dB as at ff_cold, where Cfb's plates
-load the input of the drawn core (failure notes, Drawn core).
+Margins at the crossings (``make margins``, schematic, codes 0 and 31). At ss,
+1.08 V, 85 C with bcs passives, fb sits lowest: the sink keeps 37 mV at code 0 and
+8 mV at code 31, M4 81 and 17 mV, and the vbc feed 11 mV. At ff, 1.08 V, 85 C the
+replica's copy of M3 in the I_D4 branch is 16 mV inside triode at code 31 (87 mV
+at code 0). At the searched codes, 20 and 17, the sink keeps 18 mV and M4 39 mV at
+the first, and both replica copies of M3 31 to 32 mV at the second; the ratio and
+the improvement hold at both, and the failure
+notes record the attempts at more room on fb (Room on fb at ss, 1.08 V, 85 C with
+bcs passives). These margins stay in the pending list.
 
-NF reads 0.15 to 0.18 dB lower than in the earlier run of this page, because the
-noise bench now holds its source resistor at 290 K (failure notes, Noise source at
-317 K).
-
-Standby missed at ff_hot_low at first, 1.42 uA, from the leakage of the two replica
-switches after they were widened to 200 um. At 0.18 um length they leak 0.42 uA
-there, and the row reads 0.66 uA, so the case is mended and stays as a run of the
-standby bench in this sweep.
+Standby missed at ff_hot_low in an earlier run, 1.42 uA, from the leakage of the two
+replica switches after they were widened to 200 um. At 0.18 um length they leak 0.42
+uA there, and the row reads 0.66 uA.

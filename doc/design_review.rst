@@ -299,19 +299,19 @@ items are done, each with the test or run named.
      - Least gain and worst S11 fall at 3 GHz at every corner: about 270 fF of
        parasitic and drain capacitance on the input and about 730 fF on the output.
      - blocks gain and s11, extracted
-     - Not done yet: a re-sized core with less capacitance on in and out.
-     - pending rows ``trimlna:spec:gain`` and ``trimlna:spec:s11``
+     - Done in the re-sized core, below.
+     - gain and s11 rows, extracted (below)
    * - 33
      - The trim does not aim at the IIP3 peak. With the code forced, IIP3 at tt rises
        with code over the whole DAC, and r0 = 0.45 has no sweep behind it.
      - threatens iip3_improvement
-     - Not done yet: a forced-code sweep, r0 from it, and the DAC base re-centred.
-     - iip3_improvement row (6.53 dB at worst, ss_hot, in the sign-off run)
+     - Done in the re-sized core, below.
+     - ``make codes`` (below)
    * - 34
      - At ff, 1.08 V and 85 C the improvement is 0.23 dB with M2 in triode.
      - blocks the improvement at a crossing
-     - Not done yet: bounded RL drop and a vbc feed with room at 1.08 V.
-     - pending items ``crossing_improvement`` and ``vbc_feed``
+     - Done in the re-sized core, below.
+     - ``make crossings`` (below)
    * - 35
      - No run sees the core's wiring resistance; the input gate bus alone is about
        7.6 ohm in series with M1.
@@ -390,3 +390,108 @@ Minor items, each done:
   the two-tone step is 20 ps after a convergence run, and the model bench needs no
   reset between codes (failure notes, CI time). The README gives the CPU and wall
   time of the clean-clone run.
+
+The core re-sized around a level-holding bleed
+----------------------------------------------
+
+Findings 32 to 34 of the review above, and 42 and 45 to 49 of the review that
+followed it, asked for a core whose out holds a designed level at every corner and
+crossing. The core now has a PMOS bleed into the cascode node x, sized at its
+largest current, and a level loop of its own (cells/level_loop.spice) that holds
+RL's drop at vdd/3, with RL at 70 ohm and M4 at half its former gate area
+(Architecture, Level loop and bleed). Each finding below names the run that covers
+it. *Sign-off run* means ``signoff run signoff/trimlna.toml`` on this design, core
+and DAC extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Least gain and worst S11 fall at 3 GHz at every corner, with about 270 fF
+       of parasitic and drain capacitance on in and 730 fF on out.
+     - blocks gain and s11, extracted
+     - The bleed carries the part of I_D1 that RL does not, so RL holds the gain
+       while the drop stays at vdd/3; M4 at half its gate area unloads out. The
+       sizing script prints the capacitance at in, out and x term by term, with the
+       wiring from the extracted netlist. Extracted gain is 10.74 to 12.44 dB and S11
+       -8.44 to -8.94 dB. The gain aim of 10.4 dB is met; the S11 aim of -8.5 dB
+       misses at ss_cold by 0.06 dB, where the limit of -8 dB is met.
+     - gain and s11 rows, sign-off run; ``make sizing``
+   * - 33
+     - The trim does not aim at the linearity peak, and r0 had no sweep behind it.
+     - threatens iip3_improvement
+     - A forced-code two-tone bench (iip3_code) and ``make codes``, which sweeps it
+       at tt, ss_hot and ff_cold with the core and DAC extracted and records
+       doc/codes.csv. IIP3 rises with code over the whole DAC at all three corners
+       (best code 31, 0.09 to 0.13 dB a code at tt), so r0 is set by S11: at 0.45 the
+       searched codes give S11 of -8.44 dB at ss_cold, 0.06 dB from the aim, and each
+       code higher costs about 0.03 dB there. The search ends on codes 12 to 20, and
+       the DAC base stays at 62 units.
+     - ``make codes`` (Datasheet, IIP3 against code); code_low and code_high rows
+   * - 34
+     - At ff, 1.08 V and 85 C the improvement was 0.23 dB with M2 in triode.
+     - blocks the improvement at a crossing
+     - The level loop holds out at 2 vdd/3; M2 keeps 180 mV there, and the vbc feed
+       is a weak-inversion PMOS whose resistor comes from a length sweep (failure
+       notes, vbc feed out of saturation at 1.08 V).
+     - ``make crossings``: 8.27 dB at ff, 1.08 V, 85 C and 7.52 dB at ss, 1.08 V,
+       85 C with bcs passives
+   * - 42
+     - The model agreed with the transistors within 2.42 dB of the 3 dB allowed.
+     - threatens model_iip3
+     - Read on the new design: 2.12 dB at tt and the searched code 16, cancellation
+       1.02. The model's best code is 31, and so is the transistors' in the
+       forced-code sweep, so no term was added.
+     - model_iip3 and model_cancellation rows, sign-off run; ``make codes``
+   * - 45
+     - A level made from the constant-gm current on rppd scales like RL's own drop.
+     - blocks the hot crossings
+     - The level is vdd/3 from three equal rhigh units, compared with out/2 from two.
+       out sits at 2 vdd/3 within 11 mV on every case (``make margins``).
+     - out_level row and the start-up bench's level figures
+   * - 46
+     - The bleed's largest current sets its size.
+     - threatens gain and NF
+     - 200 um by 0.5 um, 40 fingers, carrying 1.1 to 4.6 mA over the seven cases on
+       paper and saturated with 232 mV at ff, 1.08 V, 85 C; the sizing script prints
+       its drain capacitance, output resistance and noise share (0.06 to 0.08).
+     - ``make sizing``; ``make margins``
+   * - 47
+     - A 50 mV margin for M2 lay below where the improvement collapsed.
+     - blocks iip3_improvement at ss_hot and the hot crossings
+     - M2 and the bleed keep at least 100 mV at every corner and crossing (180 mV
+       least, M2 at ff, 1.08 V, 85 C), a new row of ``make margins``. The sink, M4
+       and the vbc feed keep 50 mV at the corners but not at ss, 1.08 V, 85 C with
+       bcs passives, which stays in the pending list after three attempts.
+     - upper_margin and vbc_feed_margin rows of ``make margins``
+   * - 48
+     - The start-up post read only the supply current.
+     - blocks startup as a check of the loop
+     - The start-up bench saves rf_out and vbleed; the post prints out's end level
+       against 2 vdd/3, which a new row bounds at 6 %, and its settling time. Copies
+       with the bleed's gate tied to either rail fail that row.
+     - out_level row; faults bleed_gate_to_vdd and bleed_gate_to_vss;
+       tests/test_startup.py
+   * - 49
+     - Rollett K near 25 MHz falls as RL rises.
+     - threatens the stability row
+     - The stability bench runs at codes 0 and 31 on every corner and crossing; K is
+       at least 1.15 at the corners and 1.16 at the crossings with Rb at 700 ohm,
+       so Rb stays.
+     - stability row, sign-off run; ``make crossings``
+
+The level loop is a feedback amplifier of its own. The loop_gain bench breaks it
+between the amplifier and the bleed drive, with the real gate network in place,
+and two own rows hold its phase margin (66.8 to 78.1 degrees) and crossover (1.11
+to 2.51 MHz, at most 3 MHz, well under the 10 MHz where the K row starts) at codes 0
+and 31 (sign-off run).
+
+The two-tone benches needed a finer step for the deeper cancellation (failure
+notes, Two-tone step too coarse for the re-sized core), and one trim run a finer
+cap (Trim run stopped at a slow decision).

@@ -306,8 +306,27 @@ Vds - Vdsat at ss_hot and 0 mV at ss_cold. It shares vbp's Vsg with the loop's
 mirror, and vbc sits one Vgs above x, so at 1.08 V the device has no room. Its
 current falls, and vbc and x fall by about 44 mV, while M1 keeps 67 mV and the
 gain row holds on the schematic. A feed with less Vdsat, such as a PMOS mirror of
-its own at lower current density, would mend it. Not done yet; it stands in the
-pending list as ``vbc_feed``.
+its own at lower current density, would mend it.
+
+Mended. The feed is now a PMOS of its own in weak inversion (160 um, 1 um), fed
+from a copy of the loop current, and vbc's resistor was chosen from a sweep of its
+length on the margins bench (schematic, code 16), which trades the feed's room
+against M1's, both through x:
+
+=========  =============================  =============================
+r_vbc l    vbc feed (mV): tt, ss_hot,     M1 (mV): tt, ss_hot, ss_cold,
+           ss_cold, ff_cold               ff_cold
+=========  =============================  =============================
+16.6 um    170, 32, 87, 304               114, 98, 73, 133
+15.08 um   194, 54, 105, 329              93, 79, 56, 110
+14.6 um    201, 61, 111, 337              86, 73, 51, 103
+14.2 um    208, 67, 115, 344              80, 68, 47, 97
+=========  =============================  =============================
+
+15.08 um gives the largest of the two devices' least margins over the four
+corners (54 mV). At ss, 1.08 V, 85 C with bcs passives the feed keeps only 11 mV
+at every length swept here (23 mV at 14.2 um); that crossing stays in the pending
+list.
 
 Merged fingers read too little input capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -517,3 +536,105 @@ an idle PWL whose corners are breakpoints every 20 ps. With corners every 100 ps
 a 20 ps print step it ran in 125 CPU-s instead of 197 s at tt, but read IIP3 of
 -2.33 dBm against 0.69 dBm, so the chain bench keeps its pacing and its 5 ps step.
 It runs once, at tt.
+
+Two-tone step too coarse for the re-sized core
+----------------------------------------------
+
+Cause. The two-tone benches let the simulator step up to their 20 ps print step. On
+the core re-sized around the bleed the cancellation leaves IM3 near 58 dB under the
+tones, and at that depth the step pattern, which the tolerance sets, reaches the
+IM3 bins: the forced-code bench at tt, code 16, gave an improvement of 6.22, 4.76,
+5.69 and 6.13 dB at reltol 1e-4, 1e-5, 1e-6 and 1e-7. The convergence runs of the
+earlier core (CI time, below) had IM3 about 8 dB higher and did not see it.
+
+Fix. The benches keep their 20 ps grid for the record but hold the simulator's own
+step to 10 ps (``tone_max_step`` in the iip3 and iip3_code benches, and in the model
+bench). Forced-code bench on the schematic, improvement in dB:
+
+=========  ====  ==============  ==============  ==============  ==============
+Corner     Code  20 ps, 1e-5     20 ps, 1e-6     10 ps, 1e-4     2.5 ps, 1e-6
+=========  ====  ==============  ==============  ==============  ==============
+tt         16    4.756           5.691           6.216           6.217
+tt         28    5.208           6.689           7.372           7.373
+ff_cold    14    -               -               6.131           6.128
+ff_cold    16    4.973           6.133           6.322           6.319
+ff_cold    28    5.242           6.570           7.358           7.354
+=========  ====  ==============  ==============  ==============  ==============
+
+At 5 ps the figures at tt agree with 2.5 ps to 0.001 dB at reltol 1e-4, 1e-5 and
+1e-6, so with the step held the tolerance no longer matters. A two-tone run costs
+about twice its earlier CPU time; the CI time is in the README.
+
+Room on fb at ss, 1.08 V, 85 C with bcs passives
+------------------------------------------------
+
+Cause. fb = vdd - Vgs3 - I_D3 R3s, and the bleed, which holds out, does not move
+it. At 1.08 V and 85 C on slow devices with bcs passives Vgs3 is at its largest,
+and the margins bench (schematic) reads the sink 19 mV and M4 41 mV from the edge at
+the searched code 19, and the vbc feed 11 mV, against the 50 mV that the stacked devices keep
+elsewhere. The crossing's improvement holds all the same: 8.37 dB at the searched
+code 19 (iip3 bench, schematic).
+
+Attempts. Each on a copy of the schematic, with the replicas and references changed
+alike; margins bench at the crossing at code 19, iip3 bench at the crossing and at
+tt, NF at tt (noise bench):
+
+=====================================  ======  ======  =======  ===========  ======
+Copy                                   fb      M4      sink     Improvement  NF tt
+                                       (mV)    (mV)    (mV)     (dB), tt,    (dB)
+                                                                crossing
+=====================================  ======  ======  =======  ===========  ======
+as built                               303     41      19       6.41, 8.37   3.91
+R3s halved (14.7 ohm)                  320     59      37       3.48, 4.41   4.03
+sink degeneration and reference        302     40      56       6.50, 8.41   4.01
+halved (50 ohm)
+M3 twice as wide (57.6 um, 32 fingers) 388     127     104      3.05, 3.09   4.16
+=====================================  ======  ======  =======  ===========  ======
+
+What it shows. Any change that lowers Vgs3 or M3's degeneration gives fb room but
+makes M3's second-order current larger than M4 can cancel at r0: the improvement
+falls to about 3 dB at every case. Halving the sink's degeneration gives the sink
+its 50 mV but leaves M4 at 40 mV and adds 0.1 dB of NF, for no gain in the
+improvement. The crossing keeps the design as built, and its
+margins stay listed in the pending list with these figures.
+
+Improvement at ff, 1.32 V, -20 C with wcs passives
+--------------------------------------------------
+
+Cause. At this crossing the search ends on code 12, the lowest of all cases, and the
+improvement is 5.89 dB against 6 (``make crossings``, core and DAC extracted). Fast
+cold devices with the high wcs RL give the largest gain, 5.9 on paper, so M3's own
+third-order term, which the cancellation of second-order currents does not touch,
+weighs most here (the sizing script's cubic terms).
+
+Attempts, each on a copy; the iip3 bench at this crossing:
+
+=========================================  ====  ===========  ==========================
+Copy                                       Code  Improvement  Cost
+                                                 (dB)
+=========================================  ====  ===========  ==========================
+as built, schematic                        12    5.37         -
+R3s one third larger (39.3 ohm), schematic 12    3.22         sink 7 mV at ss_hot_bcs
+sink degeneration and reference halved,    14    5.45         NF at tt +0.10 dB
+schematic
+code forced two above the search,          14    6.02         S11 at ss_cold past the
+extracted (forced-code bench)                                 -8.5 dB aim
+code forced four above, extracted          16    6.13         as above
+=========================================  ====  ===========  ==========================
+
+As built, the extracted core gives 5.89 dB at code 12. What it shows: only more
+I_D4 lifts the improvement here, about 0.07 dB a code, and r0 is already at the
+highest ratio that S11 allows at ss_cold (the forced-code sweep on the Datasheet
+page). The row stays in the pending list with its figure.
+
+Trim run stopped at a slow decision
+-----------------------------------
+
+Cause. In the sign-off run one of the 40 mismatch samples at tt (sample 36) stopped
+with "timestep too small" at 3.01 us, 60 ns after the search's fourth decision, so
+the ratio_mismatch row had no value. The same deck run again stopped at the same
+time with ``trtol=1`` and with ``maxord=2``.
+
+Fix. The trim bench caps its step at 5 ns instead of 10 ns. Sample 36 then runs to
+its end, code 22 with 0.16 % error after trim, in about the same time as the 10 ns
+run took to reach its stop (116 s against 95 s to 3.01 us, the same machine).

@@ -21,9 +21,10 @@ SIZES = {
     "xm_cascode": {"w": 360, "l": 0.13, "ng": 72},
     "xm_follower": {"w": 28.8, "l": 0.22, "ng": 16},
     "xm_sink": {"w": 100, "l": 0.5, "ng": 10},
-    "xm_pf": {"w": 39, "l": 0.5, "ng": 10},
+    "xm_pf": {"w": 27.6, "l": 0.354, "ng": 10},
+    "xm_bleed": {"w": 200, "l": 0.5, "ng": 40},
     "xr_bias": {"w": 1, "l": 2.438},
-    "xr_load": {"w": 40, "l": 9.101},
+    "xr_load": {"w": 40, "l": 10.486},
     "xr_follower_source": {"w": 12, "l": 1.093},
     "xr_sink": {"w": 4, "l": 1.271},
     "xr_follower_gate": {"w": 0.5, "l": 30},
@@ -33,6 +34,7 @@ SIZES = {
     "xc_sink_bypass": {"w": 36.51, "l": 36.51},
     "xc_follower": {"w": 36.51, "l": 36.51},
     "xc_pf": {"w": 36.51, "l": 36.51},
+    "xc_bleed_gate": {"w": 36.51, "l": 36.51},
     "xc_feedback": {"w": 77.46, "l": 77.46},
 }
 
@@ -44,9 +46,10 @@ PLATES = {
     "xc_bias_bypass": ("vb1", "vss"),
     "xc_cascode_bypass": ("vbc", "vss"),
     "xc_sink_bypass": ("vb5", "vss"),
+    "xc_bleed_gate": ("vbleed", "vdd"),
 }
 FOLLOWER_GATE_TIE = "vdd"
-PORTS = ["in", "out", "vdd", "vss", "vdd_sf", "vss_pf", "vb1", "vbc", "vb4", "vb5"]
+PORTS = ["in", "out", "vdd", "vss", "vdd_sf", "vss_pf", "vb1", "vbc", "vb4", "vb5", "vbleed"]
 
 # MIM.g allows 5625 um2 a device; a larger capacitor is drawn as equal parts in parallel
 MIM_PART_LIMIT = 5000
@@ -218,11 +221,14 @@ ISLAND = 3.4
 
 
 def top_plate_tap(drawing, capacitor, side, position):
-    """TopMetal1 from the top plate out past the bottom plate, on the left or below, down to Metal4; returns the island."""
+    """TopMetal1 from the top plate out past the bottom plate, on the left, below or above, down to Metal4; returns the island."""
     bottom, top = capacitor.bottom, capacitor.top
     if side == "left":
         island = Box(bottom.x0 - 0.8 - ISLAND, position, bottom.x0 - 0.8, position + ISLAND)
         drawing.rect("TopMetal1", Box(island.x0, island.y0, top.x0 + 1.0, island.y1))
+    elif side == "above":
+        island = Box(position, bottom.y1 + 0.8, position + ISLAND, bottom.y1 + 0.8 + ISLAND)
+        drawing.rect("TopMetal1", Box(island.x0, top.y1 - 1.0, island.x1, island.y1))
     else:
         island = Box(position, bottom.y0 - 0.8 - ISLAND, position + ISLAND, bottom.y0 - 0.8)
         drawing.rect("TopMetal1", Box(island.x0, island.y0, island.x1, top.y0 + 1.0))
@@ -286,9 +292,9 @@ def trimmed_unit(cell, name):
     return unit
 
 
-def substrate_tie(drawing, devices, x, y, length):
-    """A ptap1 PCell, length by 1 um, at (x, y); returns its active area."""
-    cell = devices[devices.want("ptap1", w=micron(length), l="1u")]
+def substrate_tie(drawing, devices, x, y, length, kind="ptap1"):
+    """A ptap1 (or ntap1) PCell, length by 1 um, at (x, y); returns its active area."""
+    cell = devices[devices.want(kind, w=micron(length), l="1u")]
     drawing.place(cell, x, y)
     return max(boxes_of(cell, "Activ", (x, y)), key=area)
 
@@ -314,10 +320,11 @@ def main():
         "input": devices.want("nmos", w=micron(2 * finger), l=micron(inp["l"]), ng="2"),
         "cascode": devices.want("nmos", w=micron(2 * finger), l=micron(cas["l"]), ng="2"),
     }
-    for key in ("xm_follower", "xm_sink", "xm_pf"):
+    # Gate and resistor lengths are drawn on the 5 nm grid, within 0.3 % of the netlist and LVS's 1 %.
+    # The MOS PCell would otherwise round M4's 0.354 um down to 0.35 um, 1.1 % short.
+    for key, kind in (("xm_follower", "nmos"), ("xm_sink", "nmos"), ("xm_pf", "nmos"), ("xm_bleed", "pmos")):
         size = SIZES[key]
-        names[key] = devices.want("nmos", w=micron(size["w"]), l=micron(size["l"]), ng=str(size["ng"]))
-    # Resistor lengths are drawn on the 5 nm grid, within 0.2 % of the netlist and LVS's 1 %.
+        names[key] = devices.want(kind, w=micron(size["w"]), l=micron(on_grid(size["l"])), ng=str(size["ng"]))
     for key in ("xr_bias", "xr_load", "xr_follower_source", "xr_sink"):
         size = SIZES[key]
         names[key] = devices.want("rppd", w=micron(size["w"]), l=micron(on_grid(size["l"])), b="0")
@@ -348,7 +355,7 @@ def main():
     chain_units = interleave(inp["ng"] // 2, cas["ng"] // 2)
     unit_width = max(boxes_of(cell["input"], "Activ"), key=area).width
     chain_width = len(chain_units) * (unit_width - 0.30) + 0.30
-    chain_x = block_x + 5.6
+    chain_x = block_x + 5.3
     chain_x1 = chain_x + chain_width
     tie = substrate_tie(d, devices, chain_x, 0.6, chain_width)
     ground = Box(tie.x0 + 0.1, tie.y0 + 0.03, tie.x1 - 0.1, tie.y1 - 0.03)
@@ -390,7 +397,8 @@ def main():
     in_bus = d.rect("Metal5", Box(islands_x, in_pads[0].y0, in_pads[-1].x1, in_pads[0].y1))
 
     # straps: out up to the out bus, vss down to the rail between the input gate pads
-    out_bus = d.rect("Metal2", Box(chain_x, vbc_strip.y1 + 1.0, chain_x1 + 1.6, vbc_strip.y1 + 2.2))
+    out_bus = d.rect("Metal2", Box(chain_x, vbc_strip.y1 + 1.0, chain_x1 - 1.7, vbc_strip.y1 + 2.2))
+    out_riser = Box(chain_x1 - 2.7, out_bus.y0, chain_x1 - 1.7, out_bus.y1)
     for column in drains:
         d.rect("Metal2", Box(column.cx - 0.2, out_taps.y0, column.cx + 0.2, out_bus.y1))
     cascodes = [unit for kind, unit in units if kind == "cascode"]
@@ -478,7 +486,10 @@ def main():
     pf_gate = Resistor(d, cell["xr_pf_gate"], load_x + 0.3 + gate_length + 0.61, vdd_plate.y1 + 0.8, lying=True)
     follower_gate = Resistor(d, cell["xr_follower_gate"], load_x + 2.3 + gate_length + 0.61, vdd_plate.y1 + 2.4, lying=True)
     g4_head = pf_gate.pad(d, "top")
-    d.rect("Metal2", Box(g4_pad.x0, g4_pad.y0, g4_head.x1, max(g4_pad.y1, g4_head.y1)))
+    g4_jog = Box(load_x - 1.2, g4_pad.y0, load_x - 0.4, g4_head.y1)
+    d.rect("Metal2", Box(g4_pad.x0, g4_pad.y0, g4_jog.x1, g4_pad.y1))
+    d.rect("Metal2", g4_jog)
+    d.rect("Metal2", Box(g4_jog.x0, g4_head.y0, g4_head.x1, g4_head.y1))
     vb4_head = pf_gate.pad(d, "bottom")
     d.label("Metal2", "vb4", vb4_head.cx, vb4_head.cy)
     vdd_head = follower_gate.pad(d, "bottom")
@@ -494,9 +505,42 @@ def main():
     track_y = {net: block_top + 0.6 + index * TRACK_PITCH for net, index in level.items()}
     g_y = {net: track_y[net] for net in ("g3", "g4")}
 
-    # vb5's bypass capacitor beside the chain, clear of the out riser
-    out_riser = Box(chain_x1 + 0.6, out_bus.y0, chain_x1 + 1.6, out_bus.y1)
-    sink_bypass = Capacitor(d, cell["xc_sink_bypass"], out_riser.x1 + 0.8 + ISLAND + 0.8 + 0.6, 0.6)
+    # bleed: beside RL past the end of the chain, drains down to x, sources up to its n-well tie
+    bleed = Mos(d, cell["xm_bleed"], chain_x1 + 1.5, out_taps.y0 + 0.75)
+    bleed.widen(d)
+    x_bus = Box(chain_x, vss_stripe.y1 + 0.25, bleed.columns[-2].cx + 0.145, chain_y + JUNCTION_CONTACT + 0.145)
+    bleed.straps(d, bleed.columns[1::2], "lower", x_bus.y0)
+    vbleed_bar = bleed.gate_bar(d, "top")
+    well_tie = substrate_tie(d, devices, bleed.activ.x0, bleed.activ.y1 + 1.2, bleed.activ.width, "ntap1")
+    d.rect("NWell", Box(bleed.activ.x0 - 0.5, bleed.activ.y0 - 0.5, bleed.activ.x1 + 0.5, well_tie.y1 + 0.5))
+    bleed_vdd = d.rect("Metal1", Box(well_tie.x0 + 0.1, well_tie.y0 + 0.03, well_tie.x1 - 0.1, well_tie.y1 - 0.03))
+    d.via("Metal1", bleed_vdd)
+    bleed.straps(d, bleed.columns[0::2], "upper", bleed_vdd.y1)
+
+    # The bleed's current, up to 4.7 mA, reaches the input units along the x line, so the line is
+    # widened towards the vss stripe and doubled in Metal3. Its top edge stays put to keep x off out.
+    d.via("Metal2", x_bus)
+
+    # vbleed: from the middle of the gate bar up to the island over the bypass capacitor
+    gate_column = min(bleed.columns[1::2], key=lambda column: abs(column.cx - bleed.activ.cx))
+    vbleed_riser = Box(gate_column.cx - 0.5, vbleed_bar.y0, gate_column.cx + 0.5, vbleed_bar.y1)
+    d.stack("Metal1", "Metal4", Box(gate_column.cx - 0.4, vbleed_bar.y0, gate_column.cx + 0.4, vbleed_bar.y1))
+
+    # Bleed gate bypass over the bleed, then vb5's bypass beside it. The bypass plate starts 0.25 um
+    # past the end of the Metal5 in bus, which holds the cell inside its area goal.
+    bleed_cap = Capacitor(d, cell["xc_bleed_gate"], in_bus.x1 + 0.25 + 0.6, 0.6)
+    sink_bypass = Capacitor(d, cell["xc_sink_bypass"], bleed_cap.bottom.x1 + 0.6 + 0.6, 0.6)
+
+    # vdd: the tie on both sides of the vbleed riser, and RL's plate, up to the bleed capacitor's plate
+    d.stack("Metal2", "Metal5", Box(bleed_vdd.x0, bleed_vdd.y0, vbleed_riser.x0 - 0.3, bleed_vdd.y1))
+    d.stack("Metal2", "Metal5", Box(vbleed_riser.x1 + 0.3, bleed_vdd.y0, bleed_vdd.x1, bleed_vdd.y1))
+    vdd_link = Box(bleed_cap.bottom.x0 + 0.3, vdd_plate.y0, bleed_cap.bottom.x0 + 2.3, vdd_plate.y1)
+    d.rect("Metal2", Box(vdd_plate.x1 - 0.5, vdd_plate.y0, vdd_link.x1, vdd_plate.y1))
+    d.rect("Metal3", Box(vdd_plate.x1 - 0.5, load.top.y1 + 0.3, vdd_link.x1, vdd_plate.y1))
+    d.stack("Metal2", "Metal5", vdd_link)
+    vbleed_island = top_plate_tap(d, bleed_cap, "above", vbleed_riser.cx - ISLAND / 2)
+    d.rect("Metal4", Box(vbleed_riser.x0, vbleed_riser.y0, vbleed_riser.x1, vbleed_island.y1))
+    d.label("Metal4", "vbleed", vbleed_riser.cx, bleed_vdd.y1 + 2.0)
 
     # top row: the bypass capacitors of vb1 and vbc next to Cfb, then Cg3 over the out riser and Cg4
     cap_y = max(max(track_y.values()) + 1.0, sink_bypass.bottom.y1 + 0.8) + 0.8 + ISLAND + 0.8 + 0.6
@@ -510,7 +554,7 @@ def main():
     risers_from = {"vb1": bias.top.y0, "vbc": vbc_strip.y0, "vb5": vb5_pad.y0}
     islands = {"vb1": top_plate_tap(d, bypass["vb1"], "below", bypass["vb1"].bottom.x0 + 4.0 + ISLAND),
                "vbc": top_plate_tap(d, bypass["vbc"], "below", bypass["vbc"].bottom.x0 + 1.0)}
-    islands["vb5"] = top_plate_tap(d, sink_bypass, "left", sink_bypass.bottom.y0 + 8.0)
+    islands["vb5"] = top_plate_tap(d, sink_bypass, "above", sink_bypass.bottom.x0 + 4.0)
     for net, island in islands.items():
         y = track_y[net]
         d.rect("Metal4", Box(island.x0 + 1.2, y, island.x0 + 2.2, island.y1))
@@ -537,16 +581,16 @@ def main():
     d.rect("Metal2", Box(ground.x1, ground.y0, sink_ground.x1, ground.y1))
     d.stack("Metal2", "Metal5", sink_ground)
 
-    # out: riser from the out bus to an island under Cg3; Cg3's top plate bridged to Cg4's
+    # out: riser from the end of the out bus to an island under Cg3; Cg3's top plate bridged to Cg4's
     d.stack("Metal2", "Metal4", out_riser)
-    out_island = top_plate_tap(d, follower_cap, "below", chain_x1 + 0.1)
+    out_island = top_plate_tap(d, follower_cap, "below", out_riser.x0)
     d.rect("Metal4", Box(out_riser.x0, out_riser.y0, out_riser.x1, out_island.y1))
     d.rect("TopMetal1", Box(follower_cap.top.x1 - 1.0, follower_cap.top.y0, pf_cap.top.x0 + 1.0, follower_cap.top.y1))
 
     # g3 and g4: up from the pads, along their lines, up to the bottom plates
     d.stack("Metal3", "Metal4", g3_pad)
     d.stack("Metal2", "Metal4", g4_pad)
-    tabs = {"g3": bottom_plate_tab(d, follower_cap, "below", follower_cap.bottom.x1 - 0.6 - ISLAND),
+    tabs = {"g3": bottom_plate_tab(d, follower_cap, "below", out_island.x1 + 0.6),
             "g4": bottom_plate_tab(d, pf_cap, "below", pf_cap.bottom.x0 + 1.0)}
     for net, pad in (("g3", g3_pad), ("g4", g4_pad)):
         y, tab = g_y[net], tabs[net]

@@ -36,7 +36,9 @@ def curves(table):
 
 
 def test_every_table_present(tables):
-    assert len(tables) == 8
+    # two devices at the four sign-off corners and at ff, 85 C for the hot crossing
+    assert len(tables) == 10
+    assert {corner for _, corner in tables} == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
     for (device, corner), table in tables.items():
         assert table.device == device and table.corner == corner
         assert table.vgs[0] == 0 and table.vgs[-1] == pytest.approx(1.32)

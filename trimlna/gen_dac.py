@@ -55,7 +55,7 @@ def netlist():
     lines += [
         "",
         "* M4 reference diode",
-        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=3.9u l=0.5u ng=1    ; one M4 finger, so I_D4 is ten times the DAC current",
+        "xm_reference vb4 vb4 vss vss sg13_lv_nmos w=2.76u l=0.354u ng=1    ; one M4 finger, so I_D4 is ten times the DAC current",
         "",
         "* M4 off when disabled",
         "xm_pf_off vb4 en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; pulls vb4 and so M4 off when disabled",

@@ -18,6 +18,7 @@ CORNERS = {
     "ss_hot": ("mos_ss", 85.0),
     "ss_cold": ("mos_ss", -20.0),
     "ff_cold": ("mos_ff", -20.0),
+    "ff_hot": ("mos_ff", 85.0),
 }
 
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 6.0)

@@ -28,6 +28,13 @@ FINAL_SPAN = 0.05
 # 1.08 V, draws about 7.5 mA, and a bias that never started draws leakage only.
 STARTED_CURRENT = 4.6e-3
 
+# The level loop's dominant pole sits at 40 to 70 kHz, so the record's first point at 1 kHz
+# stands for DC. Steps of less than 45 degrees keep the phase unwrapping unambiguous.
+LOOP_FMIN = 1e3
+LOOP_FMAX = 1e9
+LOOP_DC_PHASE = 10.0
+LOOP_PHASE_STEP = 45.0
+
 # Tolerances sized for ngspice text output with 9 to 12 significant digits
 GRID_TOLERANCE = 1e-3
 SAMPLE_TOLERANCE = 1e-3
@@ -324,6 +331,181 @@ def read_supply(path, source="vdd"):
         )
     _, current = read_wrdata(path, names[0])
     return t, voltage, current
+
+
+def read_loop_gain(path, real="loop_real", imag="loop_imag"):
+    """Frequency and complex loop gain from a wrdata file of its real and imaginary parts."""
+    f, real_part = read_wrdata(path, real, scale="frequency")
+    _, imag_part = read_wrdata(path, imag, scale="frequency")
+    if f.size == 0:
+        raise ValueError(f"{Path(path)}: header but no data")
+    return f, real_part + 1j * imag_part
+
+
+def loop_margins(f, loop, fmin=LOOP_FMIN, fmax=LOOP_FMAX):
+    """DC gain in dB, unity-gain frequency in Hz and phase margin in degrees of a loop gain T(f).
+
+    The record must cover fmin to fmax and start where T is positive real and above 1.
+    The phase is unwrapped from there, and the margin is 180 degrees plus the phase
+    of T where |T| first falls through 1.
+    """
+    f = _finite_array("frequency", f)
+    try:
+        loop = np.asarray(loop, dtype=complex)
+    except (TypeError, ValueError):
+        raise ValueError("loop gain must be numeric") from None
+    if loop.ndim != 1:
+        raise ValueError(f"loop gain must be one-dimensional, got shape {loop.shape}")
+    if not np.all(np.isfinite(loop)):
+        raise ValueError("loop gain contains NaN or infinite values")
+    if f.size != loop.size:
+        raise ValueError(f"frequency and loop gain differ in length ({f.size} and {loop.size})")
+    if f.size < 2:
+        raise ValueError("need at least two frequency points")
+    if not f[0] > 0:
+        raise ValueError(f"frequency starts at {f[0]:g} Hz, not above zero")
+    if not np.all(np.diff(f) > 0):
+        raise ValueError("frequency does not increase strictly")
+    fmin = _positive("fmin", fmin)
+    fmax = _positive("fmax", fmax)
+    if fmin >= fmax:
+        raise ValueError(f"fmin {fmin:g} Hz is not below fmax {fmax:g} Hz")
+
+    # Band
+    if f[0] > fmin * (1 + BAND_TOLERANCE) or f[-1] < fmax * (1 - BAND_TOLERANCE):
+        raise ValueError(
+            f"record covers {f[0]:g} to {f[-1]:g} Hz, not {fmin:g} to {fmax:g} Hz, "
+            "so it was cut short"
+        )
+
+    # DC point
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if not magnitude[0] > 1:
+        raise ValueError(
+            f"loop gain at {f[0]:g} Hz has a magnitude of {magnitude[0]:.3g}, not above 1, "
+            "so the loop does not hold its level"
+        )
+    if not loop[0].real > 0:
+        raise ValueError(
+            f"loop gain at {f[0]:g} Hz has a phase of {phase[0]:.1f} degrees, "
+            "so the feedback is positive"
+        )
+    if abs(phase[0]) > LOOP_DC_PHASE:
+        raise ValueError(
+            f"loop gain at {f[0]:g} Hz has a phase of {phase[0]:.1f} degrees, more than "
+            f"{LOOP_DC_PHASE:g} from zero, so the record does not start at DC"
+        )
+
+    # Unity crossing
+    below = np.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise ValueError(
+            f"loop gain stays above 0 dB up to {f[-1]:g} Hz (least {_db(magnitude.min()):.1f} dB), "
+            "so the record holds no unity crossing"
+        )
+    k = below[0]
+    steps = np.abs(np.diff(phase[:k + 1]))
+    if steps.max() > LOOP_PHASE_STEP:
+        where = f[np.argmax(steps)]
+        raise ValueError(
+            f"phase moves {steps.max():.1f} degrees in one step near {where:g} Hz, more than "
+            f"{LOOP_PHASE_STEP:g}, so the record is too coarse to unwrap"
+        )
+    level = _db(magnitude[k - 1:k + 1])
+    fraction = level[0] / (level[0] - level[1])
+    log_f = np.log10(f[k - 1:k + 1])
+    crossover = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return (float(_db(magnitude[0])), float(crossover), float(180 + crossing_phase))
+
+
+def level_end(t, level, band, final_span=FINAL_SPAN):
+    """Mean of level over the last final_span of the record, which must be steady there to a quarter of band."""
+    t = _finite_array("t", t)
+    level = _finite_array("level", level)
+    if t.size != level.size:
+        raise ValueError(f"t and level differ in length ({t.size} and {level.size})")
+    if t.size < 2:
+        raise ValueError("need at least two samples")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time does not increase strictly")
+    band = _positive("band", band)
+    final_span = _positive("final_span", final_span)
+    if not final_span < 1:
+        raise ValueError(f"final_span must be below 1, got {final_span}")
+    tail = np.flatnonzero(t >= t[-1] - final_span * (t[-1] - t[0]))
+    if tail.size < 2:
+        raise ValueError(f"fewer than two samples in the last {final_span:.0%} of the record")
+    tail_t, tail_v = t[tail], level[tail]
+    drift = np.ptp(tail_v)
+    if drift > band / 4:
+        raise ValueError(
+            f"level still moves by {drift * 1e3:.2f} mV over the last {final_span:.0%} of the "
+            f"record, more than {band / 4 * 1e3:.2f} mV, so the record is too short to know "
+            "its end value"
+        )
+    return float(np.sum((tail_v[1:] + tail_v[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0]))
+
+
+def level_settle_time(t, supply, level, vdd, target, window, band, final_span=FINAL_SPAN):
+    """Seconds from the supply first reaching 90 % of vdd until level stays within band of its end.
+
+    The end value, the mean over the last final_span of the record, must lie within window
+    of target, and must be steady there to a quarter of band.
+    """
+    t = _finite_array("t", t)
+    supply = _finite_array("supply", supply)
+    level = _finite_array("level", level)
+    if not t.size == supply.size == level.size:
+        raise ValueError(
+            f"t, supply and level differ in length ({t.size}, {supply.size} and {level.size})"
+        )
+    if t.size < 2:
+        raise ValueError("need at least two samples")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time does not increase strictly")
+    vdd = _positive("vdd", vdd)
+    target = _finite("target", target)
+    window = _positive("window", window)
+    band = _positive("band", band)
+    final_span = _positive("final_span", final_span)
+    if not final_span < 1:
+        raise ValueError(f"final_span must be below 1, got {final_span}")
+
+    # Ramp from a dead supply
+    if not supply[0] < RAMP_START * vdd:
+        raise ValueError(
+            f"supply starts at {supply[0]:g} V, not below {RAMP_START:.0%} of {vdd:g} V, "
+            "so the record holds no ramp"
+        )
+    threshold = SUPPLY_LEVEL * vdd
+    above = np.flatnonzero(supply >= threshold)
+    if above.size == 0:
+        raise ValueError(
+            f"supply peaks at {supply.max():g} V, never reaching {threshold:g} V "
+            f"({SUPPLY_LEVEL:.0%} of {vdd:g} V)"
+        )
+    k = above[0]
+    start = t[0] if k == 0 else _crossing(t, supply, k - 1, threshold)
+
+    # End value
+    final = level_end(t, level, band, final_span)
+    if abs(final - target) > window:
+        raise ValueError(
+            f"level ends at {final * 1e3:.1f} mV, {(final - target) * 1e3:+.1f} mV from "
+            f"{target * 1e3:.1f} mV, outside the {window * 1e3:.1f} mV window"
+        )
+
+    # Last excursion outside the band
+    upper, lower = final + band, final - band
+    outside = np.flatnonzero((level > upper) | (level < lower))
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    edge = upper if level[k] > upper else lower
+    settled = _crossing(t, level, k, edge)
+    return float(max(settled - start, 0.0))
 
 
 def _window_spectrum(t, v, period, periods, stop):

@@ -17,9 +17,9 @@ DESIGN = {
     "m1": (74, 5.0, 0.13),
     "m2": (72, 5.0, 0.13),
     "m3": (16, 1.8, 0.22),
-    "m4": (10, 3.9, 0.5),
+    "m4": (10, 2.76, 0.354),
     "m5": (10, 10.0, 0.5),
-    "rl": (40.0, 9.101),
+    "rl": (40.0, 10.486),
     "rb": (1.0, 2.438),
     "r3s": (12.0, 1.093),
     "r5": (4.0, 1.271),
@@ -27,8 +27,23 @@ DESIGN = {
     "cfb": (77.46, 77.46),
     "cg3": (36.51, 36.51),
     "cg4": (36.51, 36.51),
+    # bleed into x, mirrored 100 to 1 from the level loop's diode; the loop holds
+    # RL's drop at this share of vdd (rhigh dividers out/2 against vdd/3)
+    "bleed": (40, 5.0, 0.5),
+    "bleed_diode": (1, 2.0, 0.5),
+    "bleed_gate": (36.51, 36.51),
+    "drop_share": 1 / 3,
+    # level amplifier: PMOS pair, tail from vbp, NMOS mirror, compensation at its output,
+    # NMOS drive into the bleed diode, sense divider of two 100 kohm rhigh units and its capacitor
+    "pair": (2, 5.0, 1.0),
+    "tail": (1, 2.0, 1.0),
+    "load_mirror": (1, 4.0, 2.0),
+    "drive": (2, 8.0, 1.0),
+    "compensation": (51.6, 51.6),
+    "sense_unit": (0.5, 33.7),
+    "sense_cap": (10.0, 10.0),
     # wiring of the drawn core to every other net, from its extraction
-    "wire": {"in": 46e-15, "out": 72e-15, "fb": 89e-15},
+    "wire": {"in": 58.7e-15, "out": 74.1e-15, "fb": 88.3e-15, "x": 72.4e-15},
     "load": 150e-15,
     "source": 50.0,
     # constant-gm loop of M1 fingers: unit, K, its rppd, PMOS mirror device
@@ -38,7 +53,9 @@ DESIGN = {
     "mirror": (4, 20.0, 1.0),
     # vbc diode (fingers, finger, l) on its rppd, fed a quarter of the loop current
     "vbc_diode": (1, 1.225, 0.13),
-    "r_vbc": (0.5, 20.746),
+    "r_vbc": (0.5, 15.08),
+    # vbc's source PMOS, fed from a copy of the same quarter through two mirrors
+    "vbc_source": (8, 20.0, 1.0),
     "vbc_share": 0.25,
     "vb1_share": 2.0,
     # sink reference: one M5 finger on ten times R5, fed by this PMOS
@@ -64,16 +81,26 @@ DESIGN = {
     },
 }
 
+# Sign-off corners, then the three crossings of supply, temperature and passives;
+# "table" names the gm/ID table of the transistors' corner and temperature
+TYPICAL = {"rppd": 260.0, "rhigh": 1360.0, "mim": 1.0}
+WCS = {"rppd": 286.0, "rhigh": 1700.0, "mim": 1.1}
+BCS = {"rppd": 234.0, "rhigh": 1020.0, "mim": 0.9}
 CORNERS = {
-    "tt": {"vdd": 1.2, "temp": 27.0, "rppd": 260.0, "rhigh": 1360.0, "mim": 1.0},
-    "ss_hot": {"vdd": 1.08, "temp": 85.0, "rppd": 286.0, "rhigh": 1700.0, "mim": 1.1},
-    "ss_cold": {"vdd": 1.08, "temp": -20.0, "rppd": 286.0, "rhigh": 1700.0, "mim": 1.1},
-    "ff_cold": {"vdd": 1.32, "temp": -20.0, "rppd": 234.0, "rhigh": 1020.0, "mim": 0.9},
+    "tt": {"table": "tt", "vdd": 1.2, "temp": 27.0, **TYPICAL},
+    "ss_hot": {"table": "ss_hot", "vdd": 1.08, "temp": 85.0, **WCS},
+    "ss_cold": {"table": "ss_cold", "vdd": 1.08, "temp": -20.0, **WCS},
+    "ff_cold": {"table": "ff_cold", "vdd": 1.32, "temp": -20.0, **BCS},
+    "ff_hot_low": {"table": "ff_hot", "vdd": 1.08, "temp": 85.0, **BCS},
+    "ss_hot_bcs": {"table": "ss_hot", "vdd": 1.08, "temp": 85.0, **BCS},
+    "ff_cold_wcs": {"table": "ff_cold", "vdd": 1.32, "temp": -20.0, **WCS},
 }
+SIGNOFF_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 GAMMA = model.GAMMA
 REST_SHARE = model.REST_SHARE
 HEADROOM = 0.05
+UPPER_HEADROOM = 0.10
 BAND_LOW = 0.4e9
 BAND_HIGH = 3e9
 
@@ -132,7 +159,7 @@ def code_factor(code):
 
 def load_tables(folder):
     tables = {}
-    for corner in CORNERS:
+    for corner in sorted({settings["table"] for settings in CORNERS.values()}):
         for device in (NMOS, PMOS):
             try:
                 tables[device, corner] = gmid.load(device, corner, folder)
@@ -197,9 +224,9 @@ def pmos_ratio(table, target, reference):
 class Corner:
     def __init__(self, tables, name):
         self.name = name
-        self.n = tables[NMOS, name]
-        self.p = tables[PMOS, name]
         settings = CORNERS[name]
+        self.n = tables[NMOS, settings["table"]]
+        self.p = tables[PMOS, settings["table"]]
         self.vdd = settings["vdd"]
         self.temp = settings["temp"] + 273.15
         sheet = settings["rppd"]
@@ -213,6 +240,8 @@ class Corner:
         self.cfb = mim(DESIGN["cfb"], settings["mim"])
         self.cg3 = mim(DESIGN["cg3"], settings["mim"])
         self.cg4 = mim(DESIGN["cg4"], settings["mim"])
+        self.rhigh_sheet = settings["rhigh"]
+        self.mim_factor = settings["mim"]
         unit_rppd = rppd(DESIGN["replica_unit"], sheet)
         self.r3 = unit_rppd / DESIGN["replica_units"][0]
         self.r4 = unit_rppd / DESIGN["replica_units"][1]
@@ -220,7 +249,9 @@ class Corner:
         self.bias_loop()
         self.dac_ratio = pmos_ratio(self.p, DESIGN["dac_unit"], self.unit_current)
         self.vb5_ratio = pmos_ratio(self.p, DESIGN["vb5_source"], self.unit_current)
+        self.tail_ratio = pmos_ratio(self.p, DESIGN["tail"], self.unit_current)
         self.input_stage()
+        self.level_loop()
 
     def bias_loop(self):
         """Loop current with both loop devices at the cascode node of the vbc branch."""
@@ -245,17 +276,67 @@ class Corner:
         self.vbc, _ = x_of(self.unit_current)
 
     def input_stage(self):
-        m1, m2 = DESIGN["m1"], DESIGN["m2"]
+        """M1 at its mirrored current; the level loop holds out at vdd less the drop share,
+        and the bleed takes what RL does not."""
+        m1, m2, bleed = DESIGN["m1"], DESIGN["m2"], DESIGN["bleed"]
         current = m1[0] * self.unit_current
-        x = 0.3
+        out = self.vdd * (1 - DESIGN["drop_share"])
+        load = self.vdd * DESIGN["drop_share"] / self.rl
+        self.railed = load >= current
+        if self.railed:
+            load, out = current, self.vdd - current * self.rl
+        bled = current - load
+        x = self.vbc - vgs_for(self.n, m2, load, vds=max(out - 0.3, 0.05), vsb=0.3)
         for _ in range(30):
-            out = self.vdd - current * self.rl
-            x = self.vbc - vgs_for(self.n, m2, current, vds=max(out - x, 0.05), vsb=x)
+            x = self.vbc - vgs_for(self.n, m2, load, vds=max(out - x, 0.05), vsb=x)
         vgs1 = vgs_for(self.n, m1, current, vds=x)
-        self.x, self.out = x, out
+        self.x, self.out, self.load_current, self.bled = x, out, load, bled
         self.m1 = point(self.n, m1, x, 0.0, vgs1)
         self.m2 = point(self.n, m2, out - x, x, self.vbc - x)
+        if bled > 0:
+            vsg = vgs_for(self.p, bleed, bled, vds=self.vdd - x)
+            self.bleed = point(self.p, bleed, self.vdd - x, 0.0, vsg)
+            self.bleed["vsg"] = vsg
+        else:
+            self.bleed = {name: 0.0 for name in ("id", "gm", "gds", "vdsat", "cgg", "gm_id", "vsg")}
         self.gain = self.m1["gm"] * self.rl
+
+    def level_loop(self):
+        """Small-signal terms of the level loop, broken at the amplifier's output."""
+        tail = self.tail_ratio * self.unit_current
+        pair, mirror = DESIGN["pair"], DESIGN["load_mirror"]
+        sense = self.out / 2
+        vsg_pair = vgs_for(self.p, pair, tail / 2, vds=0.3, vsb=0.0)
+        self.pair = point(self.p, pair, 0.3, 0.0, vsg_pair)
+        vgs_mirror = vgs_for(self.n, mirror, tail / 2)
+        self.mirror = point(self.n, mirror, vgs_mirror, 0.0, vgs_mirror)
+        self.tail_node = sense + vsg_pair
+        diode_current = self.bled * width(DESIGN["bleed_diode"]) / width(DESIGN["bleed"])
+        if diode_current > 0:
+            vsg_diode = self.bleed["vsg"]
+            diode = point(self.p, DESIGN["bleed_diode"], vsg_diode, 0.0, vsg_diode)
+            vbleed = self.vdd - vsg_diode
+            vgs_drive = vgs_for(self.n, DESIGN["drive"], diode_current, vds=max(vbleed, 0.05))
+            drive = point(self.n, DESIGN["drive"], max(vbleed, 0.05), 0.0, vgs_drive)
+        else:
+            diode = drive = {"gm": 0.0, "gds": 0.0, "vdsat": 0.0, "cgg": 0.0}
+            vbleed, vgs_drive = self.vdd, 0.0
+        self.vbleed, self.control = vbleed, vgs_drive
+        self.drive = drive
+        amplifier = self.pair["gm"] / (self.pair["gds"] + self.mirror["gds"])
+        # bleed current through M2 into RL, half of out back at the pair
+        mirror_gain = self.bleed["gm"] / diode["gm"] if diode["gm"] else 0.0
+        downstream = drive["gm"] * mirror_gain * self.rl / 2
+        self.loop_dc = amplifier * downstream
+        compensation = mim(DESIGN["compensation"], self.mim_factor)
+        self.loop_crossover = self.pair["gm"] * downstream / (2 * math.pi * compensation)
+        gate = mim(DESIGN["bleed_gate"], self.mim_factor) + self.bleed["cgg"] + diode["cgg"]
+        self.gate_pole = diode["gm"] / (2 * math.pi * gate) if diode["gm"] else 0.0
+        unit = DESIGN["sense_unit"]
+        sense_r = self.rhigh_sheet * unit[1] / (unit[0] - 0.04) / 2
+        self.sense_pole = 1 / (2 * math.pi * sense_r * mim(DESIGN["sense_cap"], self.mim_factor))
+        self.loop_margin = 90 - sum(math.degrees(math.atan(self.loop_crossover / pole))
+                                    for pole in (self.gate_pole, self.sense_pole) if pole > 0)
 
     def currents(self, code, enabled=True):
         """Sink and M4 currents from their mirrors at one code."""
@@ -341,21 +422,36 @@ def output_capacitance(corner, state):
     m2 = DESIGN["m2"]
     g3 = state["m3"]["cgg"]
     parts = {
-        "M2 drain, overlap and junction": overlap * width(m2) * 1.6,
-        "M3 gate, times (1 + 1/A)": series_capacitance(corner.cg3, g3 * (1 + 1 / corner.gain)),
-        "wire": DESIGN["wire"]["out"],
+        "M2 drain, overlap": overlap * width(m2),
+        "M2 drain, junction": overlap * width(m2) * 0.6,
+        "M3 gate through Cg3": series_capacitance(corner.cg3, g3 * (1 + 1 / corner.gain)),
+        "wiring, extracted": DESIGN["wire"]["out"],
     }
     if state["enabled"]:
         parts["M4 gate through Cg4"] = series_capacitance(corner.cg4, state["m4"]["cgg"])
     return parts
 
 
+def cascode_capacitance(corner):
+    """At x: M1's drain, M2's source and the bleed's drain; sets the pole gm2/(2 pi Cx)."""
+    overlap_n = overlap_per_um(corner.n)
+    overlap_p = overlap_per_um(corner.p)
+    return {
+        "M1 drain, overlap and junction": overlap_n * width(DESIGN["m1"]) * 1.6,
+        "M2 source, Cgs and junction": corner.m2["cgg"] * 0.7 + overlap_n * width(DESIGN["m2"]) * 0.6,
+        "bleed drain, overlap and junction": overlap_p * width(DESIGN["bleed"]) * 1.6,
+        "wiring, extracted": DESIGN["wire"]["x"],
+    }
+
+
 def input_capacitance(corner, state):
     overlap = overlap_per_um(corner.n)
     m4 = DESIGN["m4"]
     parts = {
-        "M1 Cgg and Cgd": corner.m1["cgg"] + overlap * width(DESIGN["m1"]),
-        "wiring": DESIGN["wire"]["in"] + DESIGN["wire"]["fb"],
+        "M1 Cgs": corner.m1["cgg"],
+        "M1 Cgd": overlap * width(DESIGN["m1"]),
+        "wiring with Cfb top, extracted": DESIGN["wire"]["in"],
+        "fb wiring, Cfb bottom, extracted": DESIGN["wire"]["fb"],
     }
     if state["enabled"]:
         parts["M4 Cgd (1 + A)"] = overlap * width(m4) * (1 + corner.gain)
@@ -367,9 +463,14 @@ def input_conductance(corner, state):
 
 
 def noise_shares(corner, state):
+    """The model's shares, with the bleed's drain noise, which enters at x as M1's does."""
     follower = model.degenerated_noise(series(state["m3"]), corner.r3s, GAMMA)
     sink = model.degenerated_noise(series(state["m5"]), corner.r5, GAMMA)
-    return model.noise_shares(core_model(corner, state), follower, sink, GAMMA, REST_SHARE)
+    shares = model.noise_shares(core_model(corner, state), follower, sink, GAMMA, REST_SHARE)
+    rest = shares.pop("rest (allocated)")
+    shares["bleed"] = shares["M1"] * corner.bleed["gm"] / corner.m1["gm"]
+    shares["rest (allocated)"] = rest
+    return shares
 
 
 def noise_figure(corner, shares):
@@ -450,7 +551,7 @@ class Report:
                 text += "*"
                 self.misses.append(f"{label.strip()} at {name}")
             cells.append(text)
-        print(f"  {label:<46}{limit:>8}" + "".join(f"{cell:>11}" for cell in cells))
+        print(f"  {label:<46}{limit:>8}" + "".join(f"{cell:>15}" for cell in cells))
 
 
 def report(corners):
@@ -464,13 +565,17 @@ def report(corners):
     def each(function, states=trimmed):
         return {name: function(corners[name], states[name]) for name in names}
 
-    print(f"{'':<48}{'limit':>8}" + "".join(f"{name:>11}" for name in names))
+    print(f"{'':<48}{'limit':>8}" + "".join(f"{name:>15}" for name in names))
 
     out.section("Operating point, code nearest r0")
     out.line("loop unit current (uA)", {n: c.unit_current * 1e6 for n, c in corners.items()}, "{:.1f}")
     out.line("I_D1 (mA)", {n: c.m1["id"] * 1e3 for n, c in corners.items()})
     out.line("M1 gm/ID (/V)", {n: c.m1["gm_id"] for n, c in corners.items()})
     out.line("vbc, x, out (V)", {n: f"{c.vbc:.2f}/{c.x:.2f}/{c.out:.2f}" for n, c in corners.items()}, "{}")
+    out.line("I_RL, bleed (mA)", {n: f"{c.load_current * 1e3:.2f}/{c.bled * 1e3:.2f}" for n, c in corners.items()},
+             "{}")
+    out.line("bleed above zero (level loop not railed)", {n: c.bled * 1e3 for n, c in corners.items()}, "{:.2f}",
+             "> 0", lambda v: v > 0)
     out.line("code", each(lambda c, s: s["code"]), "{:d}")
     out.line("I_D3, I_D4, I_sink (mA)",
              each(lambda c, s: f"{s['i3'] * 1e3:.2f}/{s['i4'] * 1e3:.2f}/{s['sink'] * 1e3:.2f}"), "{}")
@@ -483,15 +588,19 @@ def report(corners):
     out.line("M3 degeneration 1 + gm3 R3s", each(lambda c, s: follower_terms(c, s)[3]))
 
     out.section("Power")
-    bias = {n: c.unit_current * (2 + DESIGN["vbc_share"] + DESIGN["vb1_share"]) + trimmed[n]["sink"] / 10
-            + trimmed[n]["i4"] / 10 for n, c in corners.items()}
-    out.line("bias and DAC (mA)", {n: v * 1e3 for n, v in bias.items()})
+    bias = {n: c.unit_current * (2 + 2 * DESIGN["vbc_share"] + DESIGN["vb1_share"] + c.tail_ratio)
+            + trimmed[n]["sink"] / 10 + trimmed[n]["i4"] / 10 for n, c in corners.items()}
+    out.line("bias, DAC and level loop (mA)", {n: v * 1e3 for n, v in bias.items()})
+    level = {n: c.bled * width(DESIGN["bleed_diode"]) / width(DESIGN["bleed"]) + 2 * c.vdd / (3 * 100e3)
+             for n, c in corners.items()}
+    for name in names:
+        bias[name] += level[name]
     power = each(lambda c, s: c.vdd * (c.m1["id"] + s["i3"] + bias[c.name]) * 1e3)
     out.line("supply power (mW)", power, limit="<= 15", check=lambda v: v <= 15, only=("tt",))
 
     out.section("Gain")
     out.line("RL (ohm)", {n: c.rl for n, c in corners.items()}, "{:.1f}")
-    out.line("RL drop (V)", {n: c.m1["id"] * c.rl for n, c in corners.items()}, "{:.3f}")
+    out.line("RL drop, held by the level loop (V)", {n: c.vdd - c.out for n, c in corners.items()}, "{:.3f}")
     out.line("gm1 (mS)", {n: c.m1["gm"] * 1e3 for n, c in corners.items()}, "{:.1f}")
     out.line("A = gm1 RL", {n: c.gain for n, c in corners.items()})
     loads = each(output_capacitance)
@@ -501,15 +610,34 @@ def report(corners):
     out.line("core's own capacitance (fF)", {n: v * 1e15 for n, v in own.items()}, "{:.0f}")
     pole = {n: 1 / (2 * math.pi * corners[n].rl * (DESIGN["load"] + own[n])) for n in names}
     out.line("output pole with 150 fF (GHz)", {n: v / 1e9 for n, v in pole.items()}, "{:.1f}")
+    cascode = {n: cascode_capacitance(c) for n, c in corners.items()}
+    for part in cascode["tt"]:
+        out.line(f"  at x: {part} (fF)", {n: parts[part] * 1e15 for n, parts in cascode.items()}, "{:.0f}")
+    x_pole = {n: corners[n].m2["gm"] / (2 * math.pi * sum(cascode[n].values())) for n in names}
+    out.line("cascode pole gm2/(2 pi Cx) (GHz)", {n: v / 1e9 for n, v in x_pole.items()}, "{:.1f}")
     out.line("gain at 3 GHz (dB)",
-             {n: 20 * math.log10(corners[n].gain) - 10 * math.log10(1 + (BAND_HIGH / pole[n]) ** 2) for n in names},
+             {n: 20 * math.log10(corners[n].gain) - 10 * math.log10(1 + (BAND_HIGH / pole[n]) ** 2)
+              - 10 * math.log10(1 + (BAND_HIGH / x_pole[n]) ** 2) for n in names},
              "{:.1f}", ">= 10", lambda v: v >= 10)
 
     out.section("Headroom, Vds - Vdsat")
     out.line("M1 (mV)", {n: (c.x - c.m1["vdsat"]) * 1e3 for n, c in corners.items()},
              "{:.0f}", ">= 50", lambda v: v >= HEADROOM * 1e3)
     out.line("M2 (mV)", {n: (c.out - c.x - c.m2["vdsat"]) * 1e3 for n, c in corners.items()},
-             "{:.0f}", ">= 50", lambda v: v >= HEADROOM * 1e3)
+             "{:.0f}", ">= 100", lambda v: v >= UPPER_HEADROOM * 1e3)
+    out.line("bleed (mV)", {n: (c.vdd - c.x - abs(c.bleed["vdsat"])) * 1e3 for n, c in corners.items()},
+             "{:.0f}", ">= 100", lambda v: v >= UPPER_HEADROOM * 1e3)
+    out.line("bleed drive, vbleed over its Vdsat (mV)",
+             {n: (c.vbleed - c.drive["vdsat"]) * 1e3 for n, c in corners.items()}, "{:.0f}")
+
+    def vbc_source(c):
+        fingers, finger, length = DESIGN["vbc_source"]
+        device = (fingers * finger / min(finger, MAX_FINGER), min(finger, MAX_FINGER), length)
+        branch = DESIGN["vbc_share"] * c.unit_current
+        vsg = vgs_for(c.p, device, branch)
+        return (c.vdd - c.vbc - abs(point(c.p, device, c.vdd - c.vbc, 0.0, vsg)["vdsat"])) * 1e3
+    out.line("vbc source PMOS (mV)", {n: vbc_source(c) for n, c in corners.items()}, "{:.0f}", ">= 50",
+             lambda v: v >= HEADROOM * 1e3)
     for label, states in (("code 0", bottom), ("code 31", top)):
         out.line(f"{label}: fb (V)", each(lambda c, s: s["fb"], states), "{:.3f}")
         out.line(f"{label}: M4 (mV)", each(lambda c, s: (s["fb"] - s["m4"]["vdsat"]) * 1e3, states),
@@ -526,6 +654,23 @@ def report(corners):
              each(lambda c, s: (c.vdd - s["i3"] * c.r3 - SWITCH_DROP - s["fb"] - s["m3"]["vdsat"]) * 1e3),
              "{:.0f}", ">= 50",
              lambda v: v >= HEADROOM * 1e3)
+
+    out.section("Level loop, broken at the amplifier's output")
+    out.line("amplifier tail (uA)", {n: c.tail_ratio * c.unit_current * 1e6 for n, c in corners.items()}, "{:.2f}")
+    out.line("bleed gate vbleed, amplifier output (V)",
+             {n: f"{c.vbleed:.2f}/{c.control:.2f}" for n, c in corners.items()}, "{}")
+    out.line("pair input range, tail node below vdd less 0.1 V",
+             {n: (c.vdd - 0.1 - c.tail_node) * 1e3 for n, c in corners.items()}, "{:.0f}", "> 0", lambda v: v > 0)
+    out.line("DC loop gain (dB)", {n: 20 * math.log10(c.loop_dc) for n, c in corners.items()}, "{:.0f}")
+    out.line("DC level error, drop over loop gain (mV)",
+             {n: c.vdd * DESIGN["drop_share"] / c.loop_dc * 1e3 for n, c in corners.items()}, "{:.1f}",
+             "<= 25", lambda v: v <= 25)
+    out.line("crossover, one-pole estimate (MHz)", {n: c.loop_crossover / 1e6 for n, c in corners.items()},
+             "{:.2f}", "<= 2", lambda v: v <= 2)
+    out.line("bleed gate pole (MHz)", {n: c.gate_pole / 1e6 for n, c in corners.items()}, "{:.1f}")
+    out.line("sense divider pole (MHz)", {n: c.sense_pole / 1e6 for n, c in corners.items()}, "{:.1f}")
+    out.line("phase margin, two poles (deg)", {n: c.loop_margin for n, c in corners.items()}, "{:.0f}",
+             ">= 45", lambda v: v >= 45)
 
     out.section("Cancellation, code nearest r0")
     out.line("g3' (1 + A)^2 (mS/V)", each(lambda c, s: follower_terms(c, s)[1] * (1 + c.gain) ** 2 * 1e3), "{:.0f}")
@@ -583,7 +728,7 @@ def report(corners):
     out.section(f"Trim, ratio error in %, mismatch at tt, {SIGMAS:g} sigma")
     out.line("nearest code's error from r0",
              each(lambda c, s: (s["ratio"] / DESIGN["r0"] - 1) * 100), "{:+.2f}", "<= 5", lambda v: abs(v) <= 5)
-    out.line("code range over the corners", each(lambda c, s: s["code"]), "{:d}", "2..29", lambda v: 2 <= v <= 29)
+    out.line("code range over the corners", each(lambda c, s: s["code"]), "{:d}", "8..23", lambda v: 8 <= v <= 23)
     trim = {"tt": trim_terms(corners["tt"], trimmed["tt"])}
     out.line("LSB of I_D4 (%)", {n: t["lsb"] * 100 for n, t in trim.items()})
     for part in trim["tt"]["random"]:
@@ -604,7 +749,7 @@ def report(corners):
         print(f"  {name.upper()} W {value:7.1f} um   netlist {drawn:6.1f} um   ({value / drawn - 1:+.1%})")
 
     out.section("Area")
-    mims = [DESIGN["cfb"], DESIGN["cg3"], DESIGN["cg4"]] + [DESIGN["cg3"]] * 3
+    mims = [DESIGN["cfb"], DESIGN["cg3"], DESIGN["cg4"], DESIGN["bleed_gate"]] + [DESIGN["cg3"]] * 3
     print(f"  MIM {sum(w * l for w, l in mims):.0f} um2")
 
     print("\n* misses its limit")

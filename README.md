@@ -18,7 +18,7 @@ search against replicas of I_D4 and I_D3.
   rf_out <---+ out                                  R3s
              |                                       |
             M2 (cascode, vbc)          in <--Cfb---- fb ----+---------+
-             | x                                     |         |
+  bleed -----+ x                                     |         |
   rf_in ----M1                                  M5 (sink, vb5)  M4 (vb4 -Rg4- g4 <-Cg4- out)
              |                                       |         |
             vss                                     R5       vss_pf
@@ -26,6 +26,7 @@ search against replicas of I_D4 and I_D3.
                                                     vss
 
   bias_cgm: constant-gm loop of M1 fingers -> vb1, vbc, vb5, vbp
+  level_loop: out/2 against vdd/3 -> vbleed, the bleed's gate (RL's drop held at vdd/3)
   dac_id4: 62 base + 31 binary units from vbp -> M4's reference diode -> vb4
   replica -> vr3, vr4 -> comparator -> kit flip-flop -> cmp -> trim logic -> code0..code4
 ```
@@ -34,43 +35,48 @@ search against replicas of I_D4 and I_D3.
 
 The sign-off run is `make test` on the committed sources, with the core and the
 I_D4 DAC simulated from their extracted layouts (capacitance only) and the other
-blocks from their schematics. The schematic run is `signoff sim
-signoff/trimlna.toml ac sparam noise stability --schematic`, the whole circuit from
-its schematics (the drawn core without wire loads); its NF figures come from the
-noise bench alone, run again once its source resistor was held at 290 K. Corners:
-tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
-(1.32 V, -20 C). Rows marked open are listed, with their reason, in `signoff/pending`.
+blocks, the level loop among them, from their schematics. The figures below come
+from `signoff run signoff/trimlna.toml` on the working tree of this commit, before
+the trim bench's step cap went from 10 to 5 ns (failure notes, Trim run stopped at a
+slow decision); the 40-sample rows come from the clean-clone run named under CI
+time. The schematic run is `signoff sim signoff/trimlna.toml ac sparam noise
+stability --schematic`, the whole circuit from its schematics (the drawn core
+without wire loads). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Rows marked open are listed, with
+their reason, in `signoff/pending`.
 
 | Row | Limit | View and run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Gain, least over 0.4 to 3 GHz (dB) | >= 10 | extracted, sign-off run | 10.93 | 9.94 (open) | 10.31 | 11.65 |
-|  |  | schematic, schematic run | 11.56 | 10.66 | 11.04 | 12.18 |
-| S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.34 | -8.18 | -7.86 (open) | -7.97 (open) |
-|  |  | schematic, schematic run | -9.57 | -9.63 | -9.12 | -8.91 |
-| NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.70 | 4.03 | 3.25 | 3.45 |
-|  |  | schematic, schematic run | 3.72 | 4.04 | 3.26 | 3.48 |
-| Rollett K, least, codes 0 and 31 | >= 1 | extracted, sign-off run | 1.30 | 1.28 | 1.39 | 1.41 |
-|  |  | schematic, schematic run | 1.27 | 1.25 | 1.37 | 1.37 |
-| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.74 | 1.89 | -0.20 | 1.38 |
-| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.62 | 6.53 | 7.31 | 7.17 |
-| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | as iip3 | 1.82 | -0.08 | 1.59 |
-| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | 0.18 | -0.13 | -0.99 | -0.35 |
-| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.82 | 2.61 | 4.52 | 6.35 |
-| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.06 | 3.64 | 3.06 | 3.52 |
-| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.98 | 0.91 | 1.56 | 0.63 |
-| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 0.28 | 2.39 | 0.85 | 2.04 |
-| Code found (own rows) | 2 to 29 | extracted, sign-off run | 15 | 18 | 15 | 12 |
-| Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.37 | 2.38 | 2.38 | 2.38 |
+| Gain, least over 0.4 to 3 GHz (dB) | >= 10 | extracted, sign-off run | 11.67 | 10.74 | 10.99 | 12.44 |
+|  |  | schematic, schematic run | 12.45 | 11.64 | 11.87 | 13.11 |
+| S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.94 | -8.63 | -8.44 | -8.75 |
+|  |  | schematic, schematic run | -10.40 | -10.39 | -9.97 | -9.82 |
+| NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.89 | 4.25 | 3.44 | 3.60 |
+|  |  | schematic, schematic run | 3.91 | 4.26 | 3.45 | 3.62 |
+| Rollett K, least, codes 0 and 31 | >= 1 | extracted, sign-off run | 1.17 | 1.15 | 1.22 | 1.25 |
+|  |  | schematic, schematic run | 1.15 | 1.13 | 1.20 | 1.22 |
+| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.28 | 1.68 | -0.55 | 0.22 |
+| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.78 | 7.54 | 7.32 | 6.61 |
+| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | as iip3 | 1.38 | -0.55 | 0.55 |
+| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | -1.11 | 0.80 | -0.90 | -1.51 |
+| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.20 | 5.35 | 4.25 | 5.69 |
+| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.37 | 3.16 | 2.97 | 3.53 |
+| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 1.08 | 1.01 | 1.08 | 1.27 |
+| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 1.21 | 3.80 | 1.96 | 1.36 |
+| Code found (own rows) | 2 to 29 | extracted, sign-off run | 16 | 20 | 17 | 12 |
+| Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.98 | 3.10 | 3.10 | 2.86 |
 | Search cycles | <= 64 | extracted, sign-off run | 37 | 37 | 37 | 37 |
-| Start-up settling (us) | <= 20 | extracted, sign-off run | 7.4 | 8.3 | 9.0 | 6.5 |
-| Power, TEST low (mW) | <= 15 | extracted, sign-off run | 12.64 |  |  |  |
-| Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.78 |  |  |  |
+| Start-up settling (us) | <= 20 | extracted, sign-off run | 7.4 | 8.5 | 9.0 | 6.5 |
+| Level loop phase margin, codes 0 and 31 (deg, own row) | >= 45 | extracted, sign-off run | 71.9 | 78.0 | 71.4 | 66.8 |
+| Level loop crossover, codes 0 and 31 (MHz, own row) | <= 3 | extracted, sign-off run | 1.72 | 1.11 | 1.33 | 2.51 |
+| Power, TEST low (mW) | <= 15 | extracted, sign-off run | 13.12 |  |  |  |
+| Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.32 |  |  |  |
 | Sensing blocks, TEST low (uA, own row) | <= 1 | extracted, sign-off run | 0.20 | 0.16 | 0.13 | 0.33 |
-| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.99 |  |  |  |
-| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.74 |  |  |  |
-| Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.70 (open) |  |  |  |
-| Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, sign-off run | 2.42 |  |  |  |
-| Model's cancellation of M3's second-order current at the searched code (own row) | 0.8 to 1.2 | model and extracted, sign-off run | 0.99 |  |  |  |
+| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 1.08 |  |  |  |
+| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.28 |  |  |  |
+| Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.89 (open) |  |  |  |
+| Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, sign-off run | 2.12 |  |  |  |
+| Model's cancellation of M3's second-order current at the searched code (own row) | 0.8 to 1.2 | model and extracted, sign-off run | 1.02 |  |  |  |
 | Trim logic: setup slack, worse of slow and fast, 5 % derate (ns) | >= 0 | routed, sign-off run | 76.81 |  |  |  |
 | Trim logic: hold slack, worse of slow and fast, 5 % derate (ns) | >= 0 | routed, sign-off run | 0.192 |  |  |  |
 | Trim logic: detailed-routing violations | 0 | routed, sign-off run | 0 |  |  |  |
@@ -152,8 +158,9 @@ configuration.
 
 | Block | File | Contents |
 |---|---|---|
-| Core | cells/lna_core.spice, layout/lna_core.py | M1, M2, RL, M3 with R3s, sink M5 with R5, M4, Cfb, Cg3, Cg4, Rb, Rg3, Rg4, bypasses; drawn |
+| Core | cells/lna_core.spice, layout/lna_core.py | M1, M2, RL, the bleed PMOS into x with its 2 pF gate capacitor, M3 with R3s, sink M5 with R5, M4, Cfb, Cg3, Cg4, Rb, Rg3, Rg4, bypasses; drawn |
 | Bias | cells/bias_cgm.spice | cascoded constant-gm loop of M1 fingers with an rppd reference and start-up; vb1, vbc, vb5, vbp, comparator reference |
+| Level loop | cells/level_loop.spice | PMOS-pair amplifier comparing out/2 with vdd/3 from equal rhigh units, 4 pF dominant pole, NMOS drive into a PMOS diode that the bleed mirrors 100 to 1; schematic leaf |
 | I_D4 DAC | cells/dac_id4.spice, layout/dac_id4.py | 62 base and 31 binary unit sources into M4's reference diode, enable gating (typed out by trimlna/gen_dac.py); drawn in common centroid |
 | Replicas | cells/replica.spice | whole-size copies of M3, M4 and the sink in an I_D3 branch and a 2 I_D4 branch, loads that compare I_D4/I_D3 against r0 = 0.45 |
 | Comparator | cells/comparator.spice | five-transistor OTA, mirror gain stage, NOR output held low with TEST low |
