@@ -48,9 +48,13 @@ second-order current cancels that of M3 when
 The fundamental feedback stays negative as long as g3 (1 + A) > gm4 A, which
 needs M4's gm'/gm to be well above M3's. M3 therefore runs at gm/ID near 7 with
 R3s, while M4 runs at gm/ID near 9. KCL at fb gives I_D3 = I_D4 + I_sink, so
-I_D3 > I_D4 at every code. The design value of I_D4/I_D3 is r0 = 0.45: at lower
-ratios the cancellation is incomplete at every corner, at higher ones the
-positive feedback lowers the input conductance and S11 at 3 GHz suffers.
+I_D3 > I_D4 at every code. The design value of I_D4/I_D3 is r0 = 0.45. The
+forced-code sweep (``make codes``, core and DAC extracted; Datasheet, IIP3 against
+code) shows IIP3 and the improvement rising with code over the whole DAC at tt,
+ss_hot and ff_cold, so no linearity peak sets r0; the input match does, because the
+positive feedback of a larger I_D4 lowers the input conductance and S11 at 3 GHz
+rises by about 0.03 dB a code. At 0.45 S11 at ss_cold is -8.44 dB at its searched
+code, within the -8 dB limit and 0.06 dB from the -8.5 dB aim for the extracted core.
 
 M4 takes its gate from the output itself (k = 1). A tap of the load, as first
 planned, lowers the swing at M4's gate by k and asks for 1/k^2 more gm4', which
@@ -92,20 +96,24 @@ every corner and crossing. out then sits at 2 vdd/3 (0.72 V at 1.08 V, 0.88 V at
   the loop's DC error.
 - The bleed feeds x rather than out: its drain capacitance (about 150 fF at 200 um)
   then sits on the low-impedance cascode node, where it moves the cascode pole
-  gm2/(2 pi Cx) to 9 to 12 GHz, instead of on out, where it would lower the output
+  gm2/(2 pi Cx) to 8.6 to 11.7 GHz on paper, instead of on out, where it would lower the output
   pole. M2 carries I_RL only, so RL and M2's current fall together.
-- The bleed is sized at its largest current, I_D1 less I_RL at ff, 1.08 V, 85 C (4.4
-  mA on paper), and stays saturated there with 290 mV.
+- The bleed is sized at its largest current, I_D1 less I_RL at ff, 1.08 V, 85 C (4.6
+  mA on paper), and stays saturated there with 292 mV on paper and 232 mV on the
+  schematic (``make margins``).
 - RL is 70 ohm, gm1 RL near 5.7 on paper. With the drop held at vdd/3 the bleed
-  carries 1.0 to 4.4 mA over the seven cases and never reaches zero, so the loop
+  carries 1.1 to 4.6 mA over the seven cases and never reaches zero, so the loop
   never rails.
 - The loop's bandwidth stays well under the 10 MHz where the Rollett K row starts: a
-  dominant pole from 4 pF at the amplifier's output, the bleed's gate pole near 6 MHz
-  (2 pF against the diode's 1/gm) and the sense pole near 20 MHz.
+  dominant pole from 4 pF at the amplifier's output, the bleed's gate pole at 4 to 9
+  MHz (2 pF against the diode's 1/gm) and the sense pole at 15 to 31 MHz (sizing
+  script).
 
 The sizing script prints the level loop's DC gain, crossover and phase margin on
 paper, and the loop_gain bench measures them on transistors with the loop broken at
-the amplifier's output and the real gate network in place. The start-up bench
+the amplifier's output and the real gate network in place: phase margin 66.8 to 78.1
+degrees and crossover 1.11 to 2.51 MHz at codes 0 and 31 over the four corners (own
+rows, sign-off run). The start-up bench
 saves rf_out and vbleed, and its post fails unless out settles within 6 % of 2 vdd/3;
 copies with the bleed's gate held at either rail fail it.
 

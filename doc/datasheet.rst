@@ -4,7 +4,9 @@ TheTrimLNA datasheet
 TheTrimLNA is a wideband shunt-feedback low-noise amplifier for IHP SG13G2, built
 from sg13_lv devices only. It amplifies 0.4 to 3 GHz from a 50-ohm source into the
 next stage's gate pair (150 fF) with one 1.08 to 1.32 V supply over -20 to 85 C.
-A cascoded common-source input M1 drives an rppd load. A degenerated source follower
+A cascoded common-source input M1 drives an rppd load, beside a PMOS bleed into the
+cascode node whose gate a slow level loop sets, so that the load's drop stays at
+vdd/3 and the output at 2 vdd/3 at every supply and temperature. A degenerated source follower
 M3 feeds the output back to the input through Cfb and sets the input match. Its
 second-order current is cancelled by a positive-feedback device M4 on the same node,
 which is what lifts the IIP3. The cancellation holds only near one ratio of I_D4 to
@@ -50,36 +52,45 @@ pending list with their reason.
 =============================================== ======== ======== ======== ========== ==========
 Figure                                          Min      Typ      Max      Limit      View
 =============================================== ======== ======== ======== ========== ==========
-Gain, least over 0.4 to 3 GHz (dB)              9.94     10.93    11.65    >= 10      extracted (open at ss_hot)
-Gain, least over 0.4 to 3 GHz (dB)              10.66    11.56    12.18    >= 10      schematic
-S11, greatest over 0.4 to 3 GHz (dB)            -8.34    -8.34    -7.86    <= -8      extracted (open at ss_cold, ff_cold)
-S11, greatest over 0.4 to 3 GHz (dB)            -9.63    -9.57    -8.91    <= -8      schematic
-NF at 1 GHz (dB)                                3.25     3.70     4.03     <= 4.5     extracted
-Rollett K, least, 10 MHz to 20 GHz, codes 0, 31 1.28     1.30     1.41     >= 1       extracted
-IIP3 after trim, -30 dBm tones (dBm)            -0.20    0.74     1.89     >= -6      extracted
-IIP3 improvement over I_D4 off (dB)             6.53     6.62     7.31     >= 6       extracted
-IIP3 after trim, -20 dBm tones (dBm)            -0.99    0.18     0.18     >= -6      extracted
-IIP3, code held from 1.2 V and 27 C (dBm)       -0.08    0.74     1.82     >= -6      extracted
-I_D4/I_D3 error after trim (%)                  0.63     0.98     1.56     <= 5       extracted
-I_D4/I_D3 error, 40 mismatch samples at tt (%)  0.01              2.79     <= 5       extracted
-I_D4/I_D3 error with the code held (%)                            2.38     <= 5       extracted
-Code found by the search                        12       15       18       2 to 29    extracted
+Gain, least over 0.4 to 3 GHz (dB)              10.74    11.67    12.44    >= 10      extracted
+Gain, least over 0.4 to 3 GHz (dB)              11.64    12.45    13.11    >= 10      schematic
+S11, greatest over 0.4 to 3 GHz (dB)            -8.94    -8.94    -8.44    <= -8      extracted
+S11, greatest over 0.4 to 3 GHz (dB)            -10.40   -10.40   -9.82    <= -8      schematic
+NF at 1 GHz (dB)                                3.44     3.89     4.25     <= 4.5     extracted
+Rollett K, least, 10 MHz to 20 GHz, codes 0, 31 1.15     1.17     1.25     >= 1       extracted
+IIP3 after trim, -30 dBm tones (dBm)            -0.55    0.28     1.68     >= -6      extracted
+IIP3 improvement over I_D4 off (dB)             6.61     6.78     7.54     >= 6       extracted
+IIP3 after trim, -20 dBm tones (dBm)            -1.51    -1.11    0.80     >= -6      extracted
+IIP3, code held from 1.2 V and 27 C (dBm)       -0.55    0.28     1.38     >= -6      extracted
+I_D4/I_D3 error after trim (%)                  1.01     1.08     1.27     <= 5       extracted
+I_D4/I_D3 error, 40 mismatch samples at tt (%)  {MISMATCH_MIN}             {MISMATCH_MAX}     <= 5       extracted
+I_D4/I_D3 error with the code held (%)                            3.10     <= 5       extracted
+Code found by the search                        12       16       20       2 to 29    extracted
 Search length (clock cycles)                    37       37       37       <= 64      extracted
 Start-up settling (us)                          6.5      7.4      9.0      <= 20      extracted
-Supply power, TEST low (mW)                              12.64             <= 15      extracted, tt only
+out's level after start-up, from 2 vdd/3 (%)                     {LEVEL_MAX}     <= 6       extracted
+Level loop phase margin, codes 0, 31 (deg)      66.8     71.9     78.1     >= 45      extracted
+Level loop crossover, codes 0, 31 (MHz)         1.11     1.72     2.51     <= 3       extracted
+Supply power, TEST low (mW)                              13.12             <= 15      extracted, tt only
 Sensing blocks' current, TEST low (uA)          0.13     0.20     0.33     <= 1       extracted
-Whole chain, search then IIP3 (dBm)                      0.78              >= -6      extracted, tt only
+Whole chain, search then IIP3 (dBm)                      0.32              >= -6      extracted, tt only
 =============================================== ======== ======== ======== ========== ==========
+
+The figures marked extracted come from ``signoff run signoff/trimlna.toml`` on the
+working tree of this design before the trim bench's step cap went from 10 to 5 ns;
+the 40-sample and out-level figures come from the clean-clone ``.ci/run`` named in
+the README. The power at ff_cold is 14.3 mW on paper (sizing script, model); the
+power row itself is judged at tt.
 
 The held-code IIP3 at tt is the iip3 row's own figure, because the code held from
 1.2 V and 27 C is the code searched there. The specification's stretch rows gate
-nothing. IIP3 after trim at tt is 0.74 dBm against at least 0 dBm (met), and NF at
-1 GHz at tt is 3.70 dB against at most 3.5 dB (not met, on the pending list); both
+nothing. IIP3 after trim at tt is 0.28 dBm against at least 0 dBm (met), and NF at
+1 GHz at tt is 3.89 dB against at most 3.5 dB (not met, on the pending list); both
 come from the sign-off run with the core and DAC extracted.
 
 The IIP3 figure depends on the tone level, because the cancellation leaves a
 residue of higher order. With -20 dBm tones the IM3 slope between -25 and -20 dBm
-is 3.06 to 3.64 dB/dB and the improvement is 2.61 to 6.35 dB (extracted, sign-off
+is 2.97 to 3.53 dB/dB and the improvement is 4.25 to 5.69 dB (extracted, sign-off
 run). The IIP3 plot against tone level shows the trend at tt.
 
 The model against the transistors
@@ -90,29 +101,59 @@ The model (trimlna/model.py) is a power series of the core's currents. The bench
 bias and sweeps each device's gate by 40 mV either side. A polynomial fit gives gm,
 gm' and gm'' of the input stage, of M3 with its source resistor and of M4. An AC
 point at 1.5 GHz gives the voltage gain at the tones and the share of the output
-that Cg3 and Cg4 pass to the gates (0.96 and 0.91 at tt), which is where most of the
+that Cg3 and Cg4 pass to the gates (0.96 and 0.94 at tt), which is where most of the
 difference from a low-frequency series lies. The same command searches the code and
 runs the two-tone transient at it. At tt (the model bench in the sign-off run, core
 and DAC extracted) it gives:
 
-========================================= ============ ============
+========================================= ============ ============================
 Figure                                    Model        Transistors
-========================================= ============ ============
-IIP3 at the searched code 15 (dBm)        -1.68        0.74
-Improvement over I_D4 off (dB)            4.62         6.62 (iip3 bench)
-Cancellation of M3's second-order current 0.99
-NF (dB)                                   4.22         3.70 (noise bench)
-Code of the highest IIP3                  31           15 (search)
-========================================= ============ ============
+========================================= ============ ============================
+IIP3 at the searched code 16 (dBm)        -1.84        0.28
+Improvement over I_D4 off (dB)            4.83         6.78 (iip3 bench)
+Cancellation of M3's second-order current 1.02
+NF (dB)                                   4.19         3.89 (noise bench)
+Code of the highest IIP3                  31           31 (forced-code sweep)
+========================================= ============ ============================
 
-The model is within 2.42 dB of the transistors against a limit of 3 dB, and an own
+The model is within 2.12 dB of the transistors against a limit of 3 dB, and an own
 row holds its cancellation between 0.8 and 1.2 at the searched code, which catches a
-core M4 that no longer matches its reference and replicas. It is
-pessimistic, because it is quasi-static at 1.5 GHz and treats Cfb as a short. Its
-IIP3 keeps rising with code, by 0.05 dB a code, because M3's own gm'' term is larger
-than the second-order residue there. So the model's best code is the top of the range,
-while the transistors peak near the search's code. The model is used for trends and
-for the budget lines in the sizing script, never to choose the code.
+core M4 that no longer matches its reference and replicas. It is pessimistic,
+because it is quasi-static at 1.5 GHz and treats Cfb as a short. Its IIP3 rises with
+code, by about 0.06 dB a code, as the transistors' does in the forced-code sweep
+below (0.09 to 0.13 dB a code at tt), and both put the best code at the top of the
+DAC. The model is used for trends and for the budget lines in the sizing script,
+never to choose the code.
+
+IIP3 against code
+-----------------
+
+``make codes`` runs the forced-code two-tone bench (benches/iip3_code.sp: the iip3
+bench's tones, grid, step cap and stop, with the code given and no search) at every
+other code and code 31, at tt, ss_hot and ff_cold, with the core and the DAC
+extracted, and writes doc/codes.csv. The run took 221 CPU-minutes and is outside CI.
+At every corner IIP3 and the improvement rise with code over the whole DAC:
+
+========  ==========  ===============  ==================  =====================
+Corner    Best code   IIP3 there       Improvement there   Improvement >= 6 dB
+                      (dBm)            (dB)                at codes
+========  ==========  ===============  ==================  =====================
+tt        31          1.92             8.41                8 to 31
+ss_hot    31          2.78             8.63                6 to 31
+ff_cold   31          1.28             7.67                6 to 31
+========  ==========  ===============  ==================  =====================
+
+The search ends on codes 16, 20, 17 and 12 at tt, ss_hot, ss_cold and ff_cold (6.78,
+7.54, 7.32 and 6.61 dB in the sign-off run). The ratio r0 = 0.45 is therefore set by
+the input match rather than by a linearity peak inside the DAC: the positive feedback
+of a larger I_D4 lowers the input conductance, and with the code forced S11 at ss_cold
+rises by about 0.03 dB a code (-8.75 dB at code 8, -8.52 dB at code 16, -8.15 dB at
+code 31, from a copy of the sparam bench without its search, core and DAC extracted,
+run before vbc's resistor was shortened from 16.6 to 15.08 um; the copy is not part
+of the project). At r0 = 0.45 the searched code at ss_cold gives
+-8.44 dB, within the -8 dB limit; a higher r0 would buy about 0.07 dB of improvement a
+code at the cost of that match. The plot shows the three curves beside the model's at
+tt.
 
 Trim logic timing
 -----------------
@@ -158,13 +199,16 @@ Block                                         um2        Source
 Core (lna_core), drawn                        19,260     measured on the drawn layout
 I_D4 DAC (dac_id4), drawn                     5,103      measured on the drawn layout
 Bias, replicas, comparator, test mux          7,000      estimated, see below
+Level loop                                    3,300      estimated, see below
 Trim logic, routed                            3,788      the flow bench in the sign-off run, 250 cells
 ============================================= ========== ============================
 
 The estimate for the undrawn analog blocks is four times their gate and resistor
-area (1,740 um2 from the netlists), the ratio that the drawn DAC shows. The total,
-about 0.03 mm2 before the top-level wiring, is dominated by the MIM
-capacitors (Cfb 9 pF, and Cg3, Cg4 and the bias bypasses at 2 pF each).
+area (1,740 um2 from the netlists), the ratio that the drawn DAC shows. The level
+loop adds its MIM capacitors as drawn (4 pF and 0.15 pF, 2,763 um2) to four times its
+gate and resistor area (139 um2). The total, about 0.04 mm2 before the top-level
+wiring, is dominated by the MIM capacitors (Cfb 9 pF, and Cg3, Cg4, the bleed's gate
+and the bias bypasses at 2 pF each).
 
 Plots
 -----
@@ -177,5 +221,6 @@ Each plot names its run in its title. They are made by ``make plots``.
 .. image:: plots/stability.png
 .. image:: plots/iip3.png
 .. image:: plots/model_iip3.png
+.. image:: plots/iip3_code.png
 .. image:: lna_core_layout.png
 .. image:: dac_id4_layout.png

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
-from devices import Devices, micron  # noqa: E402
+from devices import Devices, micron, on_grid  # noqa: E402
 from trimlna import gen_dac  # noqa: E402
 from wiring import Box, Drawing, boxes_of, turned, write  # noqa: E402
 
@@ -184,7 +184,8 @@ class Logic:
     def reference_array(self, device, x, y):
         """The diode as the middle finger of three; the outer fingers are dummies shorted to vb4 and to vss."""
         d = self.drawing
-        cell = self.devices[self.devices.want(device.kind, w=micron(3 * device.w), l=micron(device.l), ng="3")]
+        # drawn on the 5 nm grid like M4 in the core, within LVS's 1 % of the netlist's length
+        cell = self.devices[self.devices.want(device.kind, w=micron(3 * device.w), l=micron(on_grid(device.l)), ng="3")]
         d.place(cell, x, y)
         activ = max(boxes_of(cell, "Activ", (x, y)), key=area)
         gates = sorted({(box.x0, box.x1) for box in boxes_of(cell, "GatPoly", (x, y))})

@@ -49,6 +49,11 @@ layout.write(target, options)
 """
 
 
+def on_grid(length):
+    """A gate or resistor length on the 5 nm drawing grid; the MOS PCell would round it down to 10 nm."""
+    return round(round(length / 0.005) * 0.005, 3)
+
+
 def micron(value):
     """A size in um as the PCells take it: at most 10 nm resolution, no float noise."""
     return f"{round(value, 3):g}u"

@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import Devices, micron  # noqa: E402
+from devices import Devices, micron, on_grid  # noqa: E402
 from wiring import LAYERS, Box, Drawing, boxes_of, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,10 +85,6 @@ def check_schematic(path):
         problems.append(f"Rg3 ends on {tie[1]}, the script ties it to {FOLLOWER_GATE_TIE}")
     if problems:
         sys.exit(f"{path} and layout/lna_core.py disagree:\n  " + "\n  ".join(problems))
-
-
-def on_grid(length):
-    return round(round(length / 0.005) * 0.005, 3)
 
 
 def area(box):

@@ -83,20 +83,13 @@ their reason, in `signoff/pending`.
 
 The held-code IIP3 row leaves out tt, where the code held from 1.2 V and 27 C is the
 code that the iip3 row searches, so its figure is the iip3 row's. Over the 40
-mismatch samples at tt the sign-off run gives a trimmed I_D4/I_D3 error of 0.01 to
-2.79 % and an untrimmed one of at most 3.87 %. The logic bench reports 0 failures
-and 0 unknown outputs after reset. The flow bench times the routed logic at both
-Liberty corners: setup slack 76.81 ns slow and 78.54 ns fast, hold slack 0.529 ns
-slow and 0.192 ns fast.
+mismatch samples at tt the clean-clone run gives a trimmed I_D4/I_D3 error of
+{MISMATCH_RANGE} and an untrimmed one of at most {UNTRIMMED_MAX}, with M4 at half its former gate
+area. The logic bench reports 0 failures and 0 unknown outputs after reset. The flow
+bench times the routed logic at both Liberty corners: setup slack 76.81 ns slow,
+hold slack 0.192 ns fast.
 
-The whole `.ci/run` on a fresh clone with an empty HOME took 14 minutes 29 seconds on
-this machine's 8 cores and 93 CPU-minutes (5,541 s user and 54 s system, measured with
-`/usr/bin/time`), on the commit before the gain measurement moved to an include
-file. The sign-off stage's rows took 659 s of that. Most of the CPU time goes to the
-45 trim searches (about 75 s each), which hold the extracted DAC and the kit
-flip-flop, whose switching sets about 45 time steps at every clock edge, and to the
-two-tone transients. The failure notes (CI time) give what was done to bring the run
-from 209 CPU-minutes down to this.
+{CI_TIME}
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. The run above ends SIGNOFF OPEN: everything that fails is in
 `signoff/pending`.
@@ -105,35 +98,40 @@ The flow bench is part of the sign-off run and can run alone as `signoff sim
 signoff/trimlna.toml flow` or `make flow`: the trim logic through the kit's OpenROAD
 flow, 250 standard cells without the fillers in 3,788 um2. The model bench is part of
 the sign-off run too (`signoff sim signoff/trimlna.toml model --corner tt` alone). At
-tt the model gives -1.68 dBm at the searched code 15 against the transistors' 0.74 dBm,
-an improvement of 4.62 dB, a cancellation of 0.99 and NF of 4.22 dB, and its best
-code is 31. `make model` prints the same at every corner,
-code by code. The datasheet (doc/datasheet.rst) gives every figure with min, typical
-and max, its view and run, the tester procedure, the area and the plots.
+tt the model gives -1.84 dBm at the searched code 16 against the transistors' 0.28 dBm,
+an improvement of 4.83 dB, a cancellation of 1.02 and NF of 4.19 dB, and its best
+code is 31, as the transistors' is in the forced-code sweep. `make model` prints the
+same at every corner, code by code, and `make codes` records the transistors' IIP3
+and improvement against code at tt, ss_hot and ff_cold (doc/codes.csv, 221
+CPU-minutes, outside CI). The datasheet (doc/datasheet.rst) gives every figure with
+min, typical and max, its view and run, the tester procedure, the area and the plots.
 
 Planted faults, each a patch that CI applies to a copy: the logic keeps a trial bit
 the wrong way round (caught by the logic bench, 73 failures), Cg4 taken from the
-cascode node (caught by the stability row, K of 0.52 at worst), a DAC unit on the
-wrong bit line (caught by LVS), and M4 drawn at 0.13 um while its reference and
-replicas stay at 0.5 um. That last patch has two entries: the held-code ratio row
-catches it at 16 to 71 % over the corners, and the model's cancellation row at 1.56
-against 0.8 to 1.2. These figures come from the sign-off run's fault check, with the
-core from its schematic in the M4 copy and the DAC extracted. A `signoff sim` run of
-the model bench at tt on a patched copy shows where the 1.56 comes from: I_D4/I_D3 of
-0.243 at the searched code instead of 0.446, and a best code of 0 instead of 31.
+cascode node (caught by the stability row, K of 0.47 at worst), a DAC unit on the
+wrong bit line (caught by LVS), M4 drawn at 0.13 um while its reference and
+replicas stay at 0.354 um, and the bleed's gate tied to vdd or to vss. The M4 patch
+has two entries: the held-code ratio row catches it at 20 to 62 % over the corners,
+and the model's cancellation row at 1.37 against 0.8 to 1.2. The bleed patches leave
+the bias starting as before and are caught by the out_level row, out's level after
+start-up from 2 vdd/3 ({BLEED_FAULTS}). These figures come from the sign-off run's
+fault check, with the core from its schematic in the M4 and Cg4 copies and the DAC
+extracted.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of supply,
 temperature and passives (results on the Crossings page in doc/), `make margins`
-prints Vds - Vdsat of every stacked device at codes 0 and 31, and `make settle`
-measures how long the trim sensing takes to settle after a code step and after test
-rises, which sets the SAR's cycle counts.
+prints Vds - Vdsat of every stacked device at codes 0 and 31 with out's level, the
+bleed's current and the level loop's nodes, `make codes` sweeps the forced-code
+two-tone bench, and `make settle` measures how long the trim sensing takes to settle
+after a code step and after test rises, which sets the SAR's cycle counts.
 
 A few facts the benches rest on:
 
 - The kit's sg13_lv subcircuits compute the junction areas of a schematic device
   themselves. The extracted core gives them per finger from the layout.
 - The small-signal and two-tone benches find their code by the SAR rule on
-  operating points with test high, then measure with test low. The trim and chain
+  operating points with test high, then measure with test low. Every bench runs the
+  level loop and the bleed's real gate network. The trim and chain
   benches run the SystemVerilog SAR itself in d_cosim (Icarus).
 - The noise of a clocked circuit is not simulated: ngspice has no periodic noise
   analysis, and every NF here is from `.noise` with test low and the clock idle.
