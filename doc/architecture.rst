@@ -53,8 +53,8 @@ forced-code sweep (``make codes``, core and DAC extracted; Datasheet, IIP3 again
 code) shows IIP3 and the improvement rising with code over the whole DAC at tt,
 ss_hot and ff_cold, so no linearity peak sets r0; the input match does, because the
 positive feedback of a larger I_D4 lowers the input conductance and S11 at 3 GHz
-rises by about 0.03 dB a code. At 0.45 S11 at ss_cold is -8.44 dB at its searched
-code, within the -8 dB limit and 0.06 dB from the -8.5 dB aim for the extracted core.
+rises by about 0.03 dB a code. At 0.45 S11 at ss_cold is -8.45 dB at its searched
+code, within the -8 dB limit and 0.05 dB from the -8.5 dB aim for the extracted core.
 
 M4 takes its gate from the output itself (k = 1). A tap of the load, as first
 planned, lowers the swing at M4's gate by k and asks for 1/k^2 more gm4', which
@@ -238,23 +238,23 @@ cancellation leaves a small cubic term and the slope departs from 3.
 Ports
 -----
 
-========  ==========  ==========================================================
-Pin       Direction   Function
-========  ==========  ==========================================================
-rf_in     input       RF input at M1's gate bias, AC-coupled outside
-rf_out    output      RF output into 150 fF
-vdd, vss  supply      1.08 to 1.32 V
-vdd_sf    supply      M3's drain, tied to vdd on the supply ring
-vss_pf    supply      M4's source, tied to vss on the supply ring
-en_pf     input       high enables I_D4; TEST forces I_D4 on
-test      input       TEST mode: replicas, comparator and mux on, the search runs
-clk       input       tester clock, 10 MHz in TEST
-rst_n     input       logic reset, active low
-code0-4   input       code from the trim logic
-cmp       output      sampled comparator decision
-atest_sel input       atest carries vr4 when low, vr3 when high
-atest     output      test pad, open with TEST low
-========  ==========  ==========================================================
+=========  ==========  ==========================================================
+Pin        Direction   Function
+=========  ==========  ==========================================================
+rf_in      input       RF input at M1's gate bias, AC-coupled outside
+rf_out     output      RF output into 150 fF
+vdd, vss   supply      1.08 to 1.32 V
+vdd_sf     supply      M3's drain, tied to vdd on the supply ring
+vss_pf     supply      M4's source, tied to vss on the supply ring
+en_pf      input       high enables I_D4; TEST forces I_D4 on
+test       input       TEST mode: replicas, comparator and mux on, the search runs
+clk        input       tester clock, 10 MHz in TEST
+rst_n      input       logic reset, active low
+code0-4    input       code from the trim logic
+cmp        output      sampled comparator decision
+atest_sel  input       atest carries vr4 when low, vr3 when high
+atest      output      test pad, open with TEST low
+=========  ==========  ==========================================================
 
 Trim logic
 ----------

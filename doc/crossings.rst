@@ -51,7 +51,7 @@ The improvement misses at ff, 1.32 V, -20 C with wcs passives, by 0.11 dB. The
 search ends on code 12 there, the lowest of all cases, and the forced-code bench at
 that case (core and DAC extracted) gives 5.89, 6.02 and 6.13 dB at codes 12, 14 and
 16: a ratio two codes higher would meet the row, but it would take S11 at ss_cold,
-already -8.44 dB at code 17 in the sign-off run, further from the -8.5 dB aim. Two
+already -8.45 dB at code 17 in the sign-off run, further from the -8.5 dB aim. Two
 changes of the core were tried as well (failure notes, Improvement at ff, 1.32 V,
 -20 C with wcs passives), and the row stays in ``signoff/pending`` with its figure.
 

@@ -49,48 +49,47 @@ means ``make model`` (the model bench, whose parameters come from block simulati
 at each corner). Figures marked open miss the specification's limit and stay in the
 pending list with their reason.
 
-=============================================== ======== ======== ======== ========== ==========
-Figure                                          Min      Typ      Max      Limit      View
-=============================================== ======== ======== ======== ========== ==========
-Gain, least over 0.4 to 3 GHz (dB)              10.74    11.67    12.44    >= 10      extracted
-Gain, least over 0.4 to 3 GHz (dB)              11.64    12.45    13.11    >= 10      schematic
-S11, greatest over 0.4 to 3 GHz (dB)            -8.94    -8.94    -8.44    <= -8      extracted
-S11, greatest over 0.4 to 3 GHz (dB)            -10.40   -10.40   -9.82    <= -8      schematic
-NF at 1 GHz (dB)                                3.44     3.89     4.25     <= 4.5     extracted
-Rollett K, least, 10 MHz to 20 GHz, codes 0, 31 1.15     1.17     1.25     >= 1       extracted
-IIP3 after trim, -30 dBm tones (dBm)            -0.55    0.28     1.68     >= -6      extracted
-IIP3 improvement over I_D4 off (dB)             6.61     6.78     7.54     >= 6       extracted
-IIP3 after trim, -20 dBm tones (dBm)            -1.51    -1.11    0.80     >= -6      extracted
-IIP3, code held from 1.2 V and 27 C (dBm)       -0.55    0.28     1.38     >= -6      extracted
-I_D4/I_D3 error after trim (%)                  1.01     1.08     1.27     <= 5       extracted
-I_D4/I_D3 error, 40 mismatch samples at tt (%)  {MISMATCH_MIN}             {MISMATCH_MAX}     <= 5       extracted
-I_D4/I_D3 error with the code held (%)                            3.10     <= 5       extracted
-Code found by the search                        12       16       20       2 to 29    extracted
-Search length (clock cycles)                    37       37       37       <= 64      extracted
-Start-up settling (us)                          6.5      7.4      9.0      <= 20      extracted
-out's level after start-up, from 2 vdd/3 (%)                     {LEVEL_MAX}     <= 6       extracted
-Level loop phase margin, codes 0, 31 (deg)      66.8     71.9     78.1     >= 45      extracted
-Level loop crossover, codes 0, 31 (MHz)         1.11     1.72     2.51     <= 3       extracted
-Supply power, TEST low (mW)                              13.12             <= 15      extracted, tt only
-Sensing blocks' current, TEST low (uA)          0.13     0.20     0.33     <= 1       extracted
-Whole chain, search then IIP3 (dBm)                      0.32              >= -6      extracted, tt only
-=============================================== ======== ======== ======== ========== ==========
+================================================== ======== ======== ======== ========== ==========
+Figure                                             Min      Typ      Max      Limit      View
+================================================== ======== ======== ======== ========== ==========
+Gain, least over 0.4 to 3 GHz (dB)                 10.74    11.67    12.44    >= 10      extracted
+Gain, least over 0.4 to 3 GHz (dB)                 11.64    12.45    13.11    >= 10      schematic
+S11, greatest over 0.4 to 3 GHz (dB)               -8.94    -8.94    -8.45    <= -8      extracted
+S11, greatest over 0.4 to 3 GHz (dB)               -10.40   -10.40   -9.82    <= -8      schematic
+NF at 1 GHz (dB)                                   3.44     3.89     4.25     <= 4.5     extracted
+Rollett K, least, 10 MHz to 20 GHz, codes 0, 31    1.15     1.17     1.25     >= 1       extracted
+IIP3 after trim, -30 dBm tones (dBm)               -0.57    0.30     1.61     >= -6      extracted
+IIP3 improvement over I_D4 off (dB)                6.62     6.79     7.47     >= 6       extracted
+IIP3 after trim, -20 dBm tones (dBm)               -1.57    -1.06    0.80     >= -6      extracted
+IIP3, code held from 1.2 V and 27 C (dBm)          -0.57    0.30     1.41     >= -6      extracted
+I_D4/I_D3 error after trim (%)                     0.98     0.98     1.62     <= 5       extracted
+I_D4/I_D3 error, 40 mismatch samples at tt (%)     0.04              2.94     <= 5       extracted
+I_D4/I_D3 error with the code held (%)                               2.93     <= 5       extracted
+Code found by the search                           12       16       19       2 to 29    extracted
+Search length (clock cycles)                       37       37       37       <= 64      extracted
+Start-up settling (us)                             6.5      7.4      9.0      <= 20      extracted
+out's level after start-up, from 2 vdd/3 (%)       0.19     0.44     0.87     <= 6       extracted
+Level loop phase margin, codes 0, 31 (deg)         66.8     71.9     78.1     >= 45      extracted
+Level loop crossover, codes 0, 31 (MHz)            1.11     1.72     2.51     <= 3       extracted
+Supply power, TEST low (mW)                                 13.12             <= 15      extracted, tt only
+Sensing blocks' current, TEST low (uA)             0.13     0.20     0.33     <= 1       extracted
+Whole chain, search then IIP3 (dBm)                         0.33              >= -6      extracted, tt only
+================================================== ======== ======== ======== ========== ==========
 
-The figures marked extracted come from ``signoff run signoff/trimlna.toml`` on the
-working tree of this design before the trim bench's step cap went from 10 to 5 ns;
-the 40-sample and out-level figures come from the clean-clone ``.ci/run`` named in
-the README. The power at ff_cold is 14.3 mW on paper (sizing script, model); the
-power row itself is judged at tt.
+The figures marked extracted come from the clean-clone ``.ci/run`` named in the
+README (SIGNOFF PASS); those marked schematic from the schematic run. At ff_cold the supply power is 16.36 mW (``signoff sim signoff/trimlna.toml power
+--corner ff_cold``, core and DAC extracted; 14.3 mW on paper in the sizing script),
+and the specification bounds power at typical only, where it is 13.12 mW.
 
 The held-code IIP3 at tt is the iip3 row's own figure, because the code held from
 1.2 V and 27 C is the code searched there. The specification's stretch rows gate
-nothing. IIP3 after trim at tt is 0.28 dBm against at least 0 dBm (met), and NF at
+nothing. IIP3 after trim at tt is 0.30 dBm against at least 0 dBm (met), and NF at
 1 GHz at tt is 3.89 dB against at most 3.5 dB (not met, on the pending list); both
 come from the sign-off run with the core and DAC extracted.
 
 The IIP3 figure depends on the tone level, because the cancellation leaves a
 residue of higher order. With -20 dBm tones the IM3 slope between -25 and -20 dBm
-is 2.97 to 3.53 dB/dB and the improvement is 4.25 to 5.69 dB (extracted, sign-off
+is 2.97 to 3.59 dB/dB and the improvement is 4.27 to 5.61 dB (extracted, sign-off
 run). The IIP3 plot against tone level shows the trend at tt.
 
 The model against the transistors
@@ -109,8 +108,8 @@ and DAC extracted) it gives:
 ========================================= ============ ============================
 Figure                                    Model        Transistors
 ========================================= ============ ============================
-IIP3 at the searched code 16 (dBm)        -1.84        0.28
-Improvement over I_D4 off (dB)            4.83         6.78 (iip3 bench)
+IIP3 at the searched code 16 (dBm)        -1.83        0.30
+Improvement over I_D4 off (dB)            4.84         6.79 (iip3 bench)
 Cancellation of M3's second-order current 1.02
 NF (dB)                                   4.19         3.89 (noise bench)
 Code of the highest IIP3                  31           31 (forced-code sweep)
@@ -143,15 +142,15 @@ ss_hot    31          2.78             8.63                6 to 31
 ff_cold   31          1.28             7.67                6 to 31
 ========  ==========  ===============  ==================  =====================
 
-The search ends on codes 16, 20, 17 and 12 at tt, ss_hot, ss_cold and ff_cold (6.78,
-7.54, 7.32 and 6.61 dB in the sign-off run). The ratio r0 = 0.45 is therefore set by
+The search ends on codes 16, 19, 17 and 12 at tt, ss_hot, ss_cold and ff_cold (6.79,
+7.47, 7.31 and 6.62 dB in the sign-off run). The ratio r0 = 0.45 is therefore set by
 the input match rather than by a linearity peak inside the DAC: the positive feedback
 of a larger I_D4 lowers the input conductance, and with the code forced S11 at ss_cold
 rises by about 0.03 dB a code (-8.75 dB at code 8, -8.52 dB at code 16, -8.15 dB at
 code 31, from a copy of the sparam bench without its search, core and DAC extracted,
 run before vbc's resistor was shortened from 16.6 to 15.08 um; the copy is not part
 of the project). At r0 = 0.45 the searched code at ss_cold gives
--8.44 dB, within the -8 dB limit; a higher r0 would buy about 0.07 dB of improvement a
+-8.45 dB, within the -8 dB limit; a higher r0 would buy about 0.07 dB of improvement a
 code at the cost of that match. The plot shows the three curves beside the model's at
 tt.
 
@@ -196,7 +195,7 @@ Area
 ============================================= ========== ============================
 Block                                         um2        Source
 ============================================= ========== ============================
-Core (lna_core), drawn                        19,260     measured on the drawn layout
+Core (lna_core), drawn                        19,485     measured on the drawn layout
 I_D4 DAC (dac_id4), drawn                     5,103      measured on the drawn layout
 Bias, replicas, comparator, test mux          7,000      estimated, see below
 Level loop                                    3,300      estimated, see below

@@ -420,8 +420,8 @@ and DAC extracted.
        while the drop stays at vdd/3; M4 at half its gate area unloads out. The
        sizing script prints the capacitance at in, out and x term by term, with the
        wiring from the extracted netlist. Extracted gain is 10.74 to 12.44 dB and S11
-       -8.44 to -8.94 dB. The gain aim of 10.4 dB is met; the S11 aim of -8.5 dB
-       misses at ss_cold by 0.06 dB, where the limit of -8 dB is met.
+       -8.45 to -8.94 dB. The gain aim of 10.4 dB is met; the S11 aim of -8.5 dB
+       misses at ss_cold by 0.05 dB, where the limit of -8 dB is met.
      - gain and s11 rows, sign-off run; ``make sizing``
    * - 33
      - The trim does not aim at the linearity peak, and r0 had no sweep behind it.
@@ -430,8 +430,8 @@ and DAC extracted.
        at tt, ss_hot and ff_cold with the core and DAC extracted and records
        doc/codes.csv. IIP3 rises with code over the whole DAC at all three corners
        (best code 31, 0.09 to 0.13 dB a code at tt), so r0 is set by S11: at 0.45 the
-       searched codes give S11 of -8.44 dB at ss_cold, 0.06 dB from the aim, and each
-       code higher costs about 0.03 dB there. The search ends on codes 12 to 20, and
+       searched codes give S11 of -8.45 dB at ss_cold, 0.05 dB from the aim, and each
+       code higher costs about 0.03 dB there. The search ends on codes 12 to 19, and
        the DAC base stays at 62 units.
      - ``make codes`` (Datasheet, IIP3 against code); code_low and code_high rows
    * - 34
@@ -476,8 +476,8 @@ and DAC extracted.
      - The start-up bench saves rf_out and vbleed; the post prints out's end level
        against 2 vdd/3, which a new row bounds at 6 %, and its settling time. Copies
        with the bleed's gate tied to either rail fail that row.
-     - out_level row; faults bleed_gate_to_vdd and bleed_gate_to_vss;
-       tests/test_startup.py
+     - out_level row (0.19 to 0.87 %, sign-off run); faults bleed_gate_to_vdd
+       and bleed_gate_to_vss (18 to 32 % and 25 to 50 %); tests/test_startup.py
    * - 49
      - Rollett K near 25 MHz falls as RL rises.
      - threatens the stability row
@@ -490,7 +490,13 @@ The level loop is a feedback amplifier of its own. The loop_gain bench breaks it
 between the amplifier and the bleed drive, with the real gate network in place,
 and two own rows hold its phase margin (66.8 to 78.1 degrees) and crossover (1.11
 to 2.51 MHz, at most 3 MHz, well under the 10 MHz where the K row starts) at codes 0
-and 31 (sign-off run).
+and 31 (sign-off run). M4's gate area was halved against the 40-sample ratio row:
+over the 40 samples the trimmed error is 0.04 to 2.94 %, against 5 % (sign-off run).
+
+CI time. The clean-clone ``.ci/run`` ends SIGNOFF PASS in 43 minutes on 8 cores but
+takes 280 CPU-minutes, over the 150 that CI is allowed (README, CI time). The 45 trim
+searches take 129 of them, about 171 CPU-s each on the re-sized core; this stays
+open.
 
 The two-tone benches needed a finer step for the deeper cancellation (failure
 notes, Two-tone step too coarse for the re-sized core), and one trim run a finer

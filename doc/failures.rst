@@ -576,20 +576,20 @@ elsewhere. The crossing's improvement holds all the same: 8.37 dB at the searche
 code 19 (iip3 bench, schematic).
 
 Attempts. Each on a copy of the schematic, with the replicas and references changed
-alike; margins bench at the crossing at code 19, iip3 bench at the crossing and at
+alike (the sink's degeneration with its reference resistor in the bias); margins bench at the crossing at code 19, iip3 bench at the crossing and at
 tt, NF at tt (noise bench):
 
-=====================================  ======  ======  =======  ===========  ======
-Copy                                   fb      M4      sink     Improvement  NF tt
-                                       (mV)    (mV)    (mV)     (dB), tt,    (dB)
-                                                                crossing
-=====================================  ======  ======  =======  ===========  ======
-as built                               303     41      19       6.41, 8.37   3.91
-R3s halved (14.7 ohm)                  320     59      37       3.48, 4.41   4.03
-sink degeneration and reference        302     40      56       6.50, 8.41   4.01
-halved (50 ohm)
-M3 twice as wide (57.6 um, 32 fingers) 388     127     104      3.05, 3.09   4.16
-=====================================  ======  ======  =======  ===========  ======
+=======================================  ======  ======  =======  ===========  ======
+Copy                                     fb      M4      sink     Improvement  NF tt
+                                         (mV)    (mV)    (mV)     (dB), tt,    (dB)
+                                                                  crossing
+=======================================  ======  ======  =======  ===========  ======
+as built                                 303     41      19       6.41, 8.37   3.91
+R3s halved (14.7 ohm)                    320     59      37       3.48, 4.41   4.03
+sink degeneration and reference          302     40      56       6.50, 8.41   4.01
+halved (50 ohm)                        
+M3 twice as wide (57.6 um, 32 fingers)   388     127     104      3.05, 3.09   4.16
+=======================================  ======  ======  =======  ===========  ======
 
 What it shows. Any change that lowers Vgs3 or M3's degeneration gives fb room but
 makes M3's second-order current larger than M4 can cancel at r0: the improvement
@@ -607,20 +607,21 @@ cold devices with the high wcs RL give the largest gain, 5.9 on paper, so M3's o
 third-order term, which the cancellation of second-order currents does not touch,
 weighs most here (the sizing script's cubic terms).
 
-Attempts, each on a copy; the iip3 bench at this crossing:
+Attempts, each on a copy; the iip3 bench at this crossing, the forced-code bench for
+the codes above the search. The sink's degeneration was halved with its reference
+resistor in the bias, so that the sink keeps its current:
 
-=========================================  ====  ===========  ==========================
-Copy                                       Code  Improvement  Cost
-                                                 (dB)
-=========================================  ====  ===========  ==========================
-as built, schematic                        12    5.37         -
-R3s one third larger (39.3 ohm), schematic 12    3.22         sink 7 mV at ss_hot_bcs
-sink degeneration and reference halved,    14    5.45         NF at tt +0.10 dB
-schematic
-code forced two above the search,          14    6.02         S11 at ss_cold past the
-extracted (forced-code bench)                                 -8.5 dB aim
-code forced four above, extracted          16    6.13         as above
-=========================================  ====  ===========  ==========================
+===========================================  ====  ===========  ==========================
+Copy                                         Code  Improvement  Cost
+                                                   (dB)
+===========================================  ====  ===========  ==========================
+as built, schematic                          12    5.37         -
+R3s one third larger (39.3 ohm), schematic   12    3.22         sink 7 mV at ss_hot_bcs
+sink degeneration halved, schematic          14    5.45         NF at tt +0.10 dB
+code forced two higher, extracted            14    6.02         S11 at ss_cold further
+                                                                from the -8.5 dB aim
+code forced four higher, extracted           16    6.13         as above
+===========================================  ====  ===========  ==========================
 
 As built, the extracted core gives 5.89 dB at code 12. What it shows: only more
 I_D4 lifts the improvement here, about 0.07 dB a code, and r0 is already at the
@@ -638,3 +639,33 @@ time with ``trtol=1`` and with ``maxord=2``.
 Fix. The trim bench caps its step at 5 ns instead of 10 ns. Sample 36 then runs to
 its end, code 22 with 0.16 % error after trim, in about the same time as the 10 ns
 run took to reach its stop (116 s against 95 s to 3.01 us, the same machine).
+
+Operating points at ss_cold that need the transient fallback
+------------------------------------------------------------
+
+In the sign-off run the first operating point of the code search at ss_cold (1.08 V,
+-20 C) fails ngspice's gmin and source stepping and converges only by its transient
+fallback, in the sparam and iip3 benches and in the held-ratio bench at 1.08 V and
+-20 C; signoff notes that a node may then float or be unsettled. Every other
+operating point converges by gmin stepping. The figures of those runs agree with
+their neighbours (code 17, as the noise and ac benches at ss_cold find directly),
+and the start-up bench, which ramps the supply, settles at ss_cold in 9.0 us with
+out within its window. The cause is not found yet: a nodeset on the level loop's
+nodes took source stepping out of a held-ratio run at tt but left gmin stepping in
+every operating point.
+
+CI time on the re-sized core
+----------------------------
+
+Cause. The clean-clone ``.ci/run`` on the re-sized core ends SIGNOFF PASS in 43
+minutes on 8 cores, but takes 280 CPU-minutes (16,717 s user, /usr/bin/time) against
+the 150 allowed. From the run folders' times: the 45 trim searches 129 CPU-minutes
+(about 171 s each, 138 s for one tt run alone on the same machine with the other
+cores idle), the two-tone benches 51, the held-code ratio bench 21, the model bench
+15, the two bleed faults 16. A tt trim run with the level loop replaced by a fixed
+gate voltage takes the same 133 s, so the loop is not the cost; KLU instead of the
+default solver saves 10 %, and the 5 ns step cap costs 5 %. Every operating point
+of the code searches needs gmin stepping, and the first at ss_cold source stepping
+or the transient fallback.
+
+Not mended yet; it stands in the pending list as ``ci_cpu_time``.

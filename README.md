@@ -36,44 +36,43 @@ search against replicas of I_D4 and I_D3.
 The sign-off run is `make test` on the committed sources, with the core and the
 I_D4 DAC simulated from their extracted layouts (capacitance only) and the other
 blocks, the level loop among them, from their schematics. The figures below come
-from `signoff run signoff/trimlna.toml` on the working tree of this commit, before
-the trim bench's step cap went from 10 to 5 ns (failure notes, Trim run stopped at a
-slow decision); the 40-sample rows come from the clean-clone run named under CI
-time. The schematic run is `signoff sim signoff/trimlna.toml ac sparam noise
-stability --schematic`, the whole circuit from its schematics (the drawn core
-without wire loads). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
-(1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Rows marked open are listed, with
-their reason, in `signoff/pending`.
+from the clean-clone `.ci/run` named under CI time, which ends SIGNOFF PASS. The
+schematic run is `signoff sim signoff/trimlna.toml ac sparam noise stability
+--schematic`, the whole circuit from its schematics (the drawn core without wire
+loads). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
+and ff_cold (1.32 V, -20 C). Rows marked open are listed, with their reason, in
+`signoff/pending`.
 
 | Row | Limit | View and run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | Gain, least over 0.4 to 3 GHz (dB) | >= 10 | extracted, sign-off run | 11.67 | 10.74 | 10.99 | 12.44 |
 |  |  | schematic, schematic run | 12.45 | 11.64 | 11.87 | 13.11 |
-| S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.94 | -8.63 | -8.44 | -8.75 |
+| S11, greatest over 0.4 to 3 GHz (dB) | <= -8 | extracted, sign-off run | -8.94 | -8.64 | -8.45 | -8.75 |
 |  |  | schematic, schematic run | -10.40 | -10.39 | -9.97 | -9.82 |
 | NF at 1 GHz (dB) | <= 4.5 | extracted, sign-off run | 3.89 | 4.25 | 3.44 | 3.60 |
 |  |  | schematic, schematic run | 3.91 | 4.26 | 3.45 | 3.62 |
 | Rollett K, least, codes 0 and 31 | >= 1 | extracted, sign-off run | 1.17 | 1.15 | 1.22 | 1.25 |
 |  |  | schematic, schematic run | 1.15 | 1.13 | 1.20 | 1.22 |
-| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.28 | 1.68 | -0.55 | 0.22 |
-| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.78 | 7.54 | 7.32 | 6.61 |
-| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | as iip3 | 1.38 | -0.55 | 0.55 |
-| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | -1.11 | 0.80 | -0.90 | -1.51 |
-| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.20 | 5.35 | 4.25 | 5.69 |
-| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.37 | 3.16 | 2.97 | 3.53 |
-| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 1.08 | 1.01 | 1.08 | 1.27 |
-| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 1.21 | 3.80 | 1.96 | 1.36 |
-| Code found (own rows) | 2 to 29 | extracted, sign-off run | 16 | 20 | 17 | 12 |
-| Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.98 | 3.10 | 3.10 | 2.86 |
+| IIP3 after trim, -30 dBm tones (dBm) | >= -6 | extracted, sign-off run | 0.30 | 1.61 | -0.57 | 0.23 |
+| IIP3 improvement over I_D4 off (dB) | >= 6 | extracted, sign-off run | 6.79 | 7.47 | 7.31 | 6.62 |
+| IIP3, code held from 1.2 V and 27 C (dBm, own row) | >= -6 | extracted, sign-off run | as iip3 | 1.41 | -0.57 | 0.55 |
+| IIP3, -20 dBm tones (dBm, own row) | >= -6 | extracted, sign-off run | -1.06 | 0.80 | -0.88 | -1.57 |
+| Improvement, -20 dBm tones (dB, printed) |  | extracted, sign-off run | 5.23 | 5.34 | 4.27 | 5.61 |
+| IM3 slope, -25 to -20 dBm (dB/dB, printed) |  | extracted, sign-off run | 3.37 | 3.14 | 2.97 | 3.59 |
+| I_D4/I_D3 error after trim (%) | <= 5 | extracted, sign-off run | 0.98 | 1.62 | 1.17 | 1.24 |
+| Untrimmed error at code 16 (%, printed) |  | extracted, sign-off run | 1.11 | 3.62 | 2.05 | 1.40 |
+| Code found (own rows) | 2 to 29 | extracted, sign-off run | 16 | 19 | 17 | 12 |
+| Held code, I_D4/I_D3 error, worst of four extremes (%, own row) | <= 5 | extracted, sign-off run | 2.75 | 2.93 | 2.93 | 2.59 |
 | Search cycles | <= 64 | extracted, sign-off run | 37 | 37 | 37 | 37 |
 | Start-up settling (us) | <= 20 | extracted, sign-off run | 7.4 | 8.5 | 9.0 | 6.5 |
+| out's level after start-up, from 2 vdd/3 (%, own row) | <= 6 | extracted, sign-off run | 0.44 | 0.87 | 0.31 | 0.19 |
 | Level loop phase margin, codes 0 and 31 (deg, own row) | >= 45 | extracted, sign-off run | 71.9 | 78.0 | 71.4 | 66.8 |
 | Level loop crossover, codes 0 and 31 (MHz, own row) | <= 3 | extracted, sign-off run | 1.72 | 1.11 | 1.33 | 2.51 |
 | Power, TEST low (mW) | <= 15 | extracted, sign-off run | 13.12 |  |  |  |
-| Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.32 |  |  |  |
+| Whole chain: search, then IIP3 (dBm) | >= -6 | extracted, sign-off run | 0.33 |  |  |  |
 | Sensing blocks, TEST low (uA, own row) | <= 1 | extracted, sign-off run | 0.20 | 0.16 | 0.13 | 0.33 |
-| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 1.08 |  |  |  |
-| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.28 |  |  |  |
+| Error after trim with en_pf low (%, own row) | <= 5 | extracted, sign-off run | 0.98 |  |  |  |
+| Stretch: IIP3 after trim at tt (dBm) | >= 0 | extracted, sign-off run | 0.30 |  |  |  |
 | Stretch: NF at 1 GHz at tt (dB, gates nothing) | <= 3.5 | extracted, sign-off run | 3.89 (open) |  |  |  |
 | Model IIP3 against the transistors' at the searched code (dB) | <= 3 | model and extracted, sign-off run | 2.12 |  |  |  |
 | Model's cancellation of M3's second-order current at the searched code (own row) | 0.8 to 1.2 | model and extracted, sign-off run | 1.02 |  |  |  |
@@ -84,22 +83,30 @@ their reason, in `signoff/pending`.
 The held-code IIP3 row leaves out tt, where the code held from 1.2 V and 27 C is the
 code that the iip3 row searches, so its figure is the iip3 row's. Over the 40
 mismatch samples at tt the clean-clone run gives a trimmed I_D4/I_D3 error of
-{MISMATCH_RANGE} and an untrimmed one of at most {UNTRIMMED_MAX}, with M4 at half its former gate
+0.04 to 2.94 % and an untrimmed one of at most 5.66 %, with M4 at half its former gate
 area. The logic bench reports 0 failures and 0 unknown outputs after reset. The flow
 bench times the routed logic at both Liberty corners: setup slack 76.81 ns slow,
 hold slack 0.192 ns fast.
 
-{CI_TIME}
+The whole `.ci/run` on a fresh clone with an empty HOME took 43 minutes 7 seconds on
+this machine's 8 cores and 280 CPU-minutes (16,717 s user and 83 s system, measured
+with `/usr/bin/time`), on the commit that moved M4's reference diode onto the 5 nm
+grid. That is over the 150 CPU-minutes that CI is allowed. Most of it goes to the 45
+trim searches, about 171 CPU-s each (129 CPU-minutes in all; the earlier README gave
+about 75 s each, measured on another machine, before the core was re-sized), to the two-tone benches (51 CPU-minutes, with the step
+held to 10 ps at -30 dBm), to the held-code ratio bench (21 CPU-minutes, whose
+operating points each need gmin stepping) and to the model bench (15 CPU-minutes).
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is
-signed off. The run above ends SIGNOFF OPEN: everything that fails is in
-`signoff/pending`.
+signed off. The run above ends SIGNOFF PASS for trimlna, lna_core and dac_id4: no
+row of the specification fails, and `signoff/pending` holds the project's own open
+items, the crossings and the later work.
 
 The flow bench is part of the sign-off run and can run alone as `signoff sim
 signoff/trimlna.toml flow` or `make flow`: the trim logic through the kit's OpenROAD
 flow, 250 standard cells without the fillers in 3,788 um2. The model bench is part of
 the sign-off run too (`signoff sim signoff/trimlna.toml model --corner tt` alone). At
-tt the model gives -1.84 dBm at the searched code 16 against the transistors' 0.28 dBm,
-an improvement of 4.83 dB, a cancellation of 1.02 and NF of 4.19 dB, and its best
+tt the model gives -1.83 dBm at the searched code 16 against the transistors' 0.30 dBm,
+an improvement of 4.84 dB, a cancellation of 1.02 and NF of 4.19 dB, and its best
 code is 31, as the transistors' is in the forced-code sweep. `make model` prints the
 same at every corner, code by code, and `make codes` records the transistors' IIP3
 and improvement against code at tt, ss_hot and ff_cold (doc/codes.csv, 221
@@ -114,7 +121,8 @@ replicas stay at 0.354 um, and the bleed's gate tied to vdd or to vss. The M4 pa
 has two entries: the held-code ratio row catches it at 20 to 62 % over the corners,
 and the model's cancellation row at 1.37 against 0.8 to 1.2. The bleed patches leave
 the bias starting as before and are caught by the out_level row, out's level after
-start-up from 2 vdd/3 ({BLEED_FAULTS}). These figures come from the sign-off run's
+start-up from 2 vdd/3 (18 to 32 % with the gate at vdd, 25 to 50 % at vss, against
+at most 6 %). These figures come from the sign-off run's
 fault check, with the core from its schematic in the M4 and Cg4 copies and the DAC
 extracted.
 
@@ -149,7 +157,7 @@ configuration.
 
 | Cell | Area | Picture |
 |---|---|---|
-| lna_core | 19,260 um2 | ![core](doc/lna_core_layout.png) |
+| lna_core | 19,485 um2 | ![core](doc/lna_core_layout.png) |
 | dac_id4 | 5,103 um2 | ![DAC](doc/dac_id4_layout.png) |
 
 ## Blocks
