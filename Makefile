@@ -114,7 +114,7 @@ settle: all
 	$(PYTHON) -m trimlna.runs --config sweeps/settle.toml --bench settle build/settle
 
 # two-tone IIP3 and its improvement over I_D4 off at every other code and the top one, tt,
-# ss_hot and ff_cold, core and DAC extracted; outside CI (about 250 CPU-minutes)
+# ss_hot and ff_cold, core and DAC extracted; outside CI (221 CPU-minutes on 8 cores)
 CODE_SWEEP := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28,30,31
 codes: all
 	signoff sim sweeps/codes.toml iip3_code --at code=$(CODE_SWEEP) --out build/codes || echo "codes: exited with $$?"
