@@ -224,8 +224,11 @@ largest term, and it cannot grow without loading the output.
 Layout. The core and the DAC are drawn, and the sign-off rows simulate them
 extracted. In the core's extracted netlist from the sign-off run the wiring adds
 about 59 fF on in, 88 fF on fb (mostly Cfb's bottom plate), 74 fF on out and 72 fF
-on x, where the bleed's drain joins M1 and M2; no net is touched by capacitors
-alone. The sizing script carries these figures. Between the schematic and the
+on x, where the bleed's drain joins M1 and M2. Six nets of the extracted core are
+touched by capacitors alone and tied to ground through 1e15 ohm: they lie on the
+bodies of the six resistors (RL, Rb, R3s, R5, Rg3 and Rg4), which the extraction
+leaves apart from the resistors' heads; RL's carries 38 fF to vss and 3.1 fF to out.
+They stand in the pending list. The sizing script carries these figures. Between the schematic and the
 extracted core this costs about 1 dB of S11 and 0.7 dB of gain at 3 GHz (README,
 results). M1 and M2 are interleaved 5 um fingers that share the x junctions, the
 bleed and its gate capacitor sit beside RL, and the DAC units with M4's reference

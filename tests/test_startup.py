@@ -539,3 +539,13 @@ def test_ngspice_rc_ramps_through_the_post(tmp_path):
         {"settle_us": fast, "settle_fast_us": fast, "settle_slow_us": slow,
          "out_settle_us": max(out_fast, out_slow), "out_settle_fast_us": out_fast,
          "out_settle_slow_us": out_slow}, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["startup_fast.txt", "startup_slow.txt"])
+def test_flat_out_at_ground_fails_the_level_row(tmp_path, name):
+    write_ramps(tmp_path, 1e-6, 3e-6)
+    shift_out(tmp_path, name, lambda t, supply, out: (np.zeros(t.size), supply / 3))
+    result = run_post(folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert printed(result, "out_level_error_pct") == pytest.approx(100, abs=0.5)
+    assert "out_settle_us" not in result.stdout

@@ -234,46 +234,36 @@ def read_touchstone(path):
     return network
 
 
-def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=FINAL_SPAN,
-                started=STARTED_CURRENT):
-    """Seconds from the supply first reaching 90 % of vdd until |current| stays settled.
-
-    The record must begin below 10 % of vdd with |current| under started, and end
-    with |current| at started or more, so that it holds the bias starting.
-    """
-    t = _finite_array("t", t)
-    supply = _finite_array("supply", supply)
-    current = _finite_array("current", current)
-    if not t.size == supply.size == current.size:
-        raise ValueError(
-            f"t, supply and current differ in length ({t.size}, {supply.size} and {current.size})"
-        )
-    if t.size < 2:
+def _record(**arrays):
+    """Finite arrays of one record, equal in length, at least two samples, time rising strictly."""
+    values = {name: _finite_array(name, value) for name, value in arrays.items()}
+    sizes = [value.size for value in values.values()]
+    if len(set(sizes)) != 1:
+        names = list(values)
+        listed = f"{', '.join(names[:-1])} and {names[-1]}"
+        counts = f"{', '.join(map(str, sizes[:-1]))} and {sizes[-1]}"
+        raise ValueError(f"{listed} differ in length ({counts})")
+    if sizes[0] < 2:
         raise ValueError("need at least two samples")
-    if not np.all(np.diff(t) > 0):
+    if not np.all(np.diff(values["t"]) > 0):
         raise ValueError("time does not increase strictly")
-    vdd = _positive("vdd", vdd)
-    tolerance = _positive("tolerance", tolerance)
+    return values.values()
+
+
+def _span(final_span):
     final_span = _positive("final_span", final_span)
-    started = _positive("started", started)
-    if not tolerance < 1:
-        raise ValueError(f"tolerance must be below 1, got {tolerance}")
     if not final_span < 1:
         raise ValueError(f"final_span must be below 1, got {final_span}")
+    return final_span
 
-    # Ramp from a dead supply
+
+def _ramp_start(t, supply, vdd):
+    """Time at which a supply that starts dead first reaches 90 % of vdd."""
     if not supply[0] < RAMP_START * vdd:
         raise ValueError(
             f"supply starts at {supply[0]:g} V, not below {RAMP_START:.0%} of {vdd:g} V, "
             "so the record holds no ramp"
         )
-    if not abs(current[0]) < started:
-        raise ValueError(
-            f"current is {abs(current[0]) * 1e3:g} mA before the supply rises, not below "
-            f"{started * 1e3:g} mA, so the record is not a start-up"
-        )
-
-    # Supply crossing
     level = SUPPLY_LEVEL * vdd
     above = np.flatnonzero(supply >= level)
     if above.size == 0:
@@ -282,37 +272,65 @@ def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=
             f"({SUPPLY_LEVEL:.0%} of {vdd:g} V)"
         )
     k = above[0]
-    start = t[0] if k == 0 else _crossing(t, supply, k - 1, level)
+    return t[0] if k == 0 else _crossing(t, supply, k - 1, level)
 
-    # Final value
-    magnitude = np.abs(current)
+
+def _tail(t, values, final_span):
+    """Time-weighted mean of values over the last final_span of the record, and the values there."""
     tail = np.flatnonzero(t >= t[-1] - final_span * (t[-1] - t[0]))
     if tail.size < 2:
         raise ValueError(f"fewer than two samples in the last {final_span:.0%} of the record")
-    tail_t, tail_i = t[tail], magnitude[tail]
-    final = np.sum((tail_i[1:] + tail_i[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])
+    tail_t, tail_v = t[tail], values[tail]
+    return float(np.sum((tail_v[1:] + tail_v[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0])), tail_v
+
+
+def _settled_after(t, values, upper, lower, start):
+    """Seconds from start until values stay within lower to upper for good."""
+    outside = np.flatnonzero((values > upper) | (values < lower))
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    edge = upper if values[k] > upper else lower
+    return float(max(_crossing(t, values, k, edge) - start, 0.0))
+
+
+def settle_time(t, supply, current, vdd, tolerance=SETTLE_TOLERANCE, final_span=FINAL_SPAN,
+                started=STARTED_CURRENT):
+    """Seconds from the supply first reaching 90 % of vdd until |current| stays settled.
+
+    The record must begin below 10 % of vdd with |current| under started, and end
+    with |current| at started or more, so that it holds the bias starting.
+    """
+    t, supply, current = _record(t=t, supply=supply, current=current)
+    vdd = _positive("vdd", vdd)
+    tolerance = _positive("tolerance", tolerance)
+    started = _positive("started", started)
+    if not tolerance < 1:
+        raise ValueError(f"tolerance must be below 1, got {tolerance}")
+    final_span = _span(final_span)
+
+    start = _ramp_start(t, supply, vdd)
+    if not abs(current[0]) < started:
+        raise ValueError(
+            f"current is {abs(current[0]) * 1e3:g} mA before the supply rises, not below "
+            f"{started * 1e3:g} mA, so the record is not a start-up"
+        )
+
+    # Final value
+    magnitude = np.abs(current)
+    final, tail = _tail(t, magnitude, final_span)
     if not final >= started:
         raise ValueError(
             f"final current is {final * 1e3:g} mA, below the {started * 1e3:g} mA "
             "of a started bias"
         )
-    drift = np.ptp(tail_i) / final
+    drift = np.ptp(tail) / final
     if drift > tolerance / 4:
         raise ValueError(
             f"current still moves by {drift:.2%} over the last {final_span:.0%} of the record, "
             f"more than {tolerance / 4:.2%}, so the record is too short to know its final value"
         )
-
-    # Last excursion outside the band
-    upper = final * (1 + tolerance)
-    lower = final * (1 - tolerance)
-    outside = np.flatnonzero((magnitude > upper) | (magnitude < lower))
-    if outside.size == 0:
-        return 0.0
-    k = outside[-1]
-    edge = upper if magnitude[k] > upper else lower
-    settled = _crossing(t, magnitude, k, edge)
-    return float(max(settled - start, 0.0))
+    return _settled_after(t, magnitude, final * (1 + tolerance), final * (1 - tolerance), start)
 
 
 def read_supply(path, source="vdd"):
@@ -422,30 +440,18 @@ def loop_margins(f, loop, fmin=LOOP_FMIN, fmax=LOOP_FMAX):
 
 def level_end(t, level, band, final_span=FINAL_SPAN):
     """Mean of level over the last final_span of the record, which must be steady there to a quarter of band."""
-    t = _finite_array("t", t)
-    level = _finite_array("level", level)
-    if t.size != level.size:
-        raise ValueError(f"t and level differ in length ({t.size} and {level.size})")
-    if t.size < 2:
-        raise ValueError("need at least two samples")
-    if not np.all(np.diff(t) > 0):
-        raise ValueError("time does not increase strictly")
+    t, level = _record(t=t, level=level)
     band = _positive("band", band)
-    final_span = _positive("final_span", final_span)
-    if not final_span < 1:
-        raise ValueError(f"final_span must be below 1, got {final_span}")
-    tail = np.flatnonzero(t >= t[-1] - final_span * (t[-1] - t[0]))
-    if tail.size < 2:
-        raise ValueError(f"fewer than two samples in the last {final_span:.0%} of the record")
-    tail_t, tail_v = t[tail], level[tail]
-    drift = np.ptp(tail_v)
+    final_span = _span(final_span)
+    final, tail = _tail(t, level, final_span)
+    drift = np.ptp(tail)
     if drift > band / 4:
         raise ValueError(
             f"level still moves by {drift * 1e3:.2f} mV over the last {final_span:.0%} of the "
             f"record, more than {band / 4 * 1e3:.2f} mV, so the record is too short to know "
             "its end value"
         )
-    return float(np.sum((tail_v[1:] + tail_v[:-1]) / 2 * np.diff(tail_t)) / (tail_t[-1] - tail_t[0]))
+    return final
 
 
 def level_settle_time(t, supply, level, vdd, target, window, band, final_span=FINAL_SPAN):
@@ -454,58 +460,21 @@ def level_settle_time(t, supply, level, vdd, target, window, band, final_span=FI
     The end value, the mean over the last final_span of the record, must lie within window
     of target, and must be steady there to a quarter of band.
     """
-    t = _finite_array("t", t)
-    supply = _finite_array("supply", supply)
-    level = _finite_array("level", level)
-    if not t.size == supply.size == level.size:
-        raise ValueError(
-            f"t, supply and level differ in length ({t.size}, {supply.size} and {level.size})"
-        )
-    if t.size < 2:
-        raise ValueError("need at least two samples")
-    if not np.all(np.diff(t) > 0):
-        raise ValueError("time does not increase strictly")
+    t, supply, level = _record(t=t, supply=supply, level=level)
     vdd = _positive("vdd", vdd)
     target = _finite("target", target)
     window = _positive("window", window)
     band = _positive("band", band)
-    final_span = _positive("final_span", final_span)
-    if not final_span < 1:
-        raise ValueError(f"final_span must be below 1, got {final_span}")
+    final_span = _span(final_span)
+    start = _ramp_start(t, supply, vdd)
 
-    # Ramp from a dead supply
-    if not supply[0] < RAMP_START * vdd:
-        raise ValueError(
-            f"supply starts at {supply[0]:g} V, not below {RAMP_START:.0%} of {vdd:g} V, "
-            "so the record holds no ramp"
-        )
-    threshold = SUPPLY_LEVEL * vdd
-    above = np.flatnonzero(supply >= threshold)
-    if above.size == 0:
-        raise ValueError(
-            f"supply peaks at {supply.max():g} V, never reaching {threshold:g} V "
-            f"({SUPPLY_LEVEL:.0%} of {vdd:g} V)"
-        )
-    k = above[0]
-    start = t[0] if k == 0 else _crossing(t, supply, k - 1, threshold)
-
-    # End value
     final = level_end(t, level, band, final_span)
     if abs(final - target) > window:
         raise ValueError(
             f"level ends at {final * 1e3:.1f} mV, {(final - target) * 1e3:+.1f} mV from "
             f"{target * 1e3:.1f} mV, outside the {window * 1e3:.1f} mV window"
         )
-
-    # Last excursion outside the band
-    upper, lower = final + band, final - band
-    outside = np.flatnonzero((level > upper) | (level < lower))
-    if outside.size == 0:
-        return 0.0
-    k = outside[-1]
-    edge = upper if level[k] > upper else lower
-    settled = _crossing(t, level, k, edge)
-    return float(max(settled - start, 0.0))
+    return _settled_after(t, level, final + band, final - band, start)
 
 
 def _window_spectrum(t, v, period, periods, stop):
