@@ -669,3 +669,41 @@ of the code searches needs gmin stepping, and the first at ss_cold source steppi
 or the transient fallback.
 
 Not mended yet; it stands in the pending list as ``ci_cpu_time``.
+
+M4's reference diode off the drawing grid
+-----------------------------------------
+
+Cause. M4's length went to 0.354 um with its half gate area. The core's layout
+script draws gate lengths on the 5 nm grid (0.355 um), but the DAC's script handed
+0.354 um to the MOS PCell, which rounds down to 10 nm, so the reference diode was
+drawn at 0.35 um and LVS of dac_id4 failed (1.1 % short, over LVS's 1 %).
+
+Fix. Both layout scripts take the length through one on-grid helper in
+layout/devices.py; dac_id4 is SIGNOFF PASS again (``signoff run signoff/dac_id4.toml``
+and the clean-clone run).
+
+Level loop's node read by the wrong name
+----------------------------------------
+
+Cause. The margins bench read the level amplifier's output as
+``xdut.xlevel.xamplifier.control``. ngspice names a net after the highest level at
+which it is a port, here ``xdut.xlevel.control``, so the expression failed, and with
+it the whole print line that also carried the vbc feed's margin: ``make margins``
+printed no vbc feed figure, with no error.
+
+Fix. The bench reads ``xdut.xlevel.control``, and ``make margins`` now has rows on
+the vbc feed's margin and on M2's and the bleed's, so a figure that goes missing
+there leaves its row unmeasured.
+
+Bleed faults reported as errors, not caught
+-------------------------------------------
+
+Cause. The start-up post stopped with an error when out ended outside its window.
+The sign-off's fault check counts a planted fault as caught only when a row goes
+from met to missed, and a post that gives no value is an error, so neither bleed
+fault was caught.
+
+Fix. The post prints out's end level against 2 vdd/3 whenever the records are
+sound, and an own row, out_level, bounds it at 6 %; it still stops on a record that
+is cut short, lacks out, or holds a bias that never starts. Both faults are caught
+by out_level in the clean-clone run (18 to 32 % and 25 to 50 %).
