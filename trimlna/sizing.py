@@ -574,6 +574,9 @@ def report(corners):
     out.line("vbc, x, out (V)", {n: f"{c.vbc:.2f}/{c.x:.2f}/{c.out:.2f}" for n, c in corners.items()}, "{}")
     out.line("I_RL, bleed (mA)", {n: f"{c.load_current * 1e3:.2f}/{c.bled * 1e3:.2f}" for n, c in corners.items()},
              "{}")
+    bleed_width = width(DESIGN["bleed"])
+    out.line(f"bleed {bleed_width:.0f} um: output resistance (kohm)",
+             {n: 1e-3 / c.bleed["gds"] if c.bleed["gds"] > 0 else None for n, c in corners.items()}, "{:.2f}")
     out.line("bleed above zero (level loop not railed)", {n: c.bled * 1e3 for n, c in corners.items()}, "{:.2f}",
              "> 0", lambda v: v > 0)
     out.line("code", each(lambda c, s: s["code"]), "{:d}")
